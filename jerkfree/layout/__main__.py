@@ -1,0 +1,55 @@
+# -----------------------------------------------------------------------------
+# __main__.py    Lay out cells from cells/CELL/layout.py
+# -----------------------------------------------------------------------------
+
+import argparse
+import importlib.util
+import logging
+import sys
+import time
+from pathlib import Path
+
+from . import LayoutError
+from ..rules import RuleError
+
+log = logging.getLogger("jerkfree.layout")
+
+
+def load_recipe(path):
+    spec = importlib.util.spec_from_file_location(f"recipe_{path.parent.name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def build(cell_names, cells_dir, out_dir):
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for name in cell_names:
+        recipe = cells_dir / name / "layout.py"
+        if not recipe.is_file():
+            raise LayoutError(f"{name}: no layout source at {recipe}")
+        start = time.perf_counter()
+        cell = load_recipe(recipe).build()
+        if cell.name != name:
+            raise LayoutError(f"{recipe} builds {cell.name}, not {name}")
+        cell.write(out_dir / f"{name}.gds")
+        log.info("%-18s %5.2f s  %2d sites", name, time.perf_counter() - start, cell.sites)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jerkfree.layout")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
+    parser.add_argument("--out", type=Path, default=Path("build/gds"))
+    args = parser.parse_args(argv)
+    logging.basicConfig(level=logging.INFO, format="%(message)s")
+    try:
+        build(args.cells, args.cells_dir, args.out)
+    except (LayoutError, RuleError) as error:
+        log.error("error: %s", error)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
