@@ -43,9 +43,9 @@ def build(rules=None):
 
     # rails
     cell.wire(("s3", "n_high"), ("s5", "n_high"))
-    cell.strap("s5", "n_high", "VSS")
+    cell.strap("s5", "n_high", "VSS", cap=False)
     cell.wire(("s3", "p_low"), ("s5", "p_low"))
-    cell.strap("s5", "p_low", "VDD")
+    cell.strap("s5", "p_low", "VDD", cap=False)
 
     # pins
     cell.pin("A", "s0-0.22", ("channel", -0.20), "s0+0.20", ("channel", 0.20), "input")

@@ -259,16 +259,18 @@ class RowCell:
         else:
             raise LayoutError(f"{self.name}: wire {start} to {end} is neither horizontal nor vertical")
 
-    def strap(self, x_name, row, rail):
-        """Metal1 from a contact row into a rail; the far end stops flush with the contact."""
+    def strap(self, x_name, row, rail, cap=True):
+        """Metal1 from a contact row into a rail. Without cap the far end stops flush with the
+        contact, which needs a wire along the row to give the end cap."""
         template, rule = self.template, self.rules
         x = self.at(x_name)
         y = self.row(row, x)
         half = rule["Cnt_a"] / 2
+        end = half + rule["M1_c1"] * cap
         if rail == "VSS":
-            self.box("Metal1", x - half, template.vss_rail[0], x + half, y + half)
+            self.box("Metal1", x - half, template.vss_rail[0], x + half, y + end)
         elif rail == "VDD":
-            self.box("Metal1", x - half, y - half, x + half, template.vdd_rail[1])
+            self.box("Metal1", x - half, y - end, x + half, template.vdd_rail[1])
         else:
             raise LayoutError(f"{self.name}: no rail called {rail}")
 

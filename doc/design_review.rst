@@ -1,0 +1,233 @@
+=======================
+jerkfree design review
+=======================
+
+
+1. Review and open findings
+===========================
+
+Before design work the plan of record was examined for faults that can be shown by a concrete failing
+case, and the plan was changed for each finding. A finding is covered only by the test or run named in
+its row, and until that part is built it stays open under the ``signoff/pending`` key in its status.
+
+
+2. Findings on the plan of record
+=================================
+
+The findings of the design review of the plan of record are listed below with the test or run that
+covers each one. In this first build only the rule table, the layout generator, je_maji3_fac_1,
+je_maj3_1, the LEF writer, the sign-off configuration and the faults maj3_inner_cut and
+voter_half_pd_w exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR-1
+     - The block named ADDITIONAL_LIBS, which the ihp-sg13g2 platform never reads because it builds
+       LIB_FILES from TYP_LIB_FILES and ADDITIONAL_TYP_LIBS only. Synthesis and STA would never see a
+       ``je_`` cell.
+     - high
+     - The block adds the library through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS (plan of
+       record, section 5).
+     - Block step. A test fails unless every row cell is instantiated in the routed netlist, and
+       signoff ``routed`` runs on the block.
+     - Not built yet. Open as ``open:review:DR-1``.
+   * - DR-2
+     - Views written in place under lef/, lib/ and verilog/ leave a stale committed LEF that compares
+       equal to itself after ``make``, or a [[rebuilt]] entry with no built twin.
+     - high
+     - Every step writes under build/. ``make views`` copies build/lef/jerkfree.lef to
+       lef/jerkfree.lef and CI never runs it. No fault is planted because the comparison is signoff's
+       own check.
+     - Signoff ``rebuilt``, pairing lef/jerkfree.lef with build/lef/jerkfree.lef.
+     - In place.
+   * - DR-3
+     - With the LVS schematic as the only source of a cell, a patch that halves one pull-down width
+       changes layout and schematic together. LVS still passes and voter_half_pd_w is never caught.
+     - high
+     - cells/CELL/layout.py is the layout source with its own widths, and the layout step never reads
+       cells/CELL/CELL.spice. Faults patch layout.py (plan of record, section 3.2).
+     - Unit test that lays out je_maji3_fac_1 and je_maj3_1 with the schematics absent. Faults
+       maj3_inner_cut and voter_half_pd_w, each of which must fail ``lvs:je_maj3_1``.
+     - In place.
+   * - DR-4
+     - The study step read report.json files that no step had written at ``make`` time, and every
+       signoff run empties its report folder first.
+     - medium
+     - ``make test`` runs signoff on jerkfree, study and kitref, then ``make study``, which fails when a
+       report is missing (plan of record, section 3).
+     - Study step. CI order and a missing-report test.
+     - Not built yet. Open as ``open:review:DR-4``.
+   * - DR-5
+     - ERR written as !(A==B==C) reads as !(A^B^C) in Verilog or C. That is high at 000 and wrong in
+       four of eight rows, and it would pass LVS and ``logic`` if carried into every view.
+     - medium
+     - ``ERR = (A^B) | (B^C)``. The eight-row table in tests/cases is compared with Liberty, Verilog
+       and the DC sweep.
+     - je_voterr_1 step. Fault voterr_parity_flag must fail the eight-row test.
+     - Not built yet. Open as ``open:review:DR-5``.
+   * - DR-6
+     - At the slow corner setup moves by 206 to 431 ps between neighbouring points of the 3 x 3 grid,
+       so a 64 ps bracket seeded from a neighbour misses the edge and an untested bound is written.
+       ngspice exits 0 after a failed measure, so a failed capture could count as a pass.
+     - high
+     - Every probe starts from a known Q and passes only on a measured switch of Q. Brackets come from
+       extrapolation and are widened until a pass and a fail are seen within -3 to +6 ns, else the
+       deck fails. A missing measure is an error (plan of record, section 4).
+     - Sequential characterisation. Unit tests with the pass edge outside the first bracket on each
+       side, and a failed-measure deck.
+     - Not built yet. Open as ``open:review:DR-6``.
+   * - DR-7
+     - The reject width is shortest at the fast corner (kit dlygate4sd3_1 delay 0.240 ns at ff, 0.345 ns
+       at tt, 0.538 ns at ss), so a filter judged at tt and ss lets a 300 ps transient through at ff.
+       je_dlyfilt_2 splits a pulse between T and 2T into two pulses, so its pass width is 2T.
+     - high
+     - Binding reject and pass rows in study.toml at tt, ss and ff, and a pulse between T and 2T whose
+       output pulses are counted. The bench widths are replaced by case R2-3 in section 3.
+     - Filter steps.
+     - Not built yet. Open as ``open:review:DR-7``.
+   * - DR-8
+     - Critical charge taken on storage nodes alone measures what the voter masks. The inner node of a
+       voter (about 6 fF, about 3.2 fC at 1.08 V) is not outvoted, and a strike there is captured by
+       all three copies of the next register.
+     - medium
+     - Every node with a diffusion is struck. Shared nodes are judged at the cell output, and the
+       smallest shared-node charge is the figure of the cell (plan of record, section 6).
+     - Critical-charge step of the study.
+     - Not built yet. Open as ``open:review:DR-8``.
+   * - DR-9
+     - On 2 cores the plan's own figures add up to over 86 minutes of CI, and the recount to over 120
+       minutes, at which a submission is refused.
+     - high
+     - The 2-core budget of record uses measured per-transient times (0.21 s with the integrator's step
+       control, 0.52 s at a 5 ps step) and states about 90 minutes, over the specification's 60
+       (plan of record, section 8).
+     - Every step. CI prints each step's time, and the first characterisation step measures the
+       per-transient times.
+     - Open as ``open:budget:ci-2-cores`` until a measured 2-core run is under 60 minutes.
+   * - DR-10
+     - The budget priced all three flip-flops like je_dfrtmr_1, but DE of je_dftmrv_1 and SCE of
+       je_sdfrtmr_1 need setup and hold at both stored levels (6 and 10 searches a grid point).
+     - high
+     - Per-cell table of searches and transients (plan of record, section 8). Case R2-5 in section 3
+       raises the counts.
+     - Characterisation steps, which report core-minutes per cell.
+     - Not built yet. Open as ``open:review:DR-10``.
+   * - DR-11
+     - Six halvings cannot reach 1 ps from brackets 200 to 450 ps wide. Values near zero (hold
+       -2.7 ps) need finer steps because the 30 % test of signoff is then under 1 ps.
+     - high
+     - Extrapolated brackets and secant steps that stop at the smaller of 1 ps and 10 % of the
+       magnitude.
+     - Sequential characterisation unit tests.
+     - Not built yet. Open as ``open:review:DR-11``.
+   * - DR-12
+     - A configuration of kind ``analog`` needs tt and two extremes, so study.toml could not run on two
+       corners. Kitref and the study had no budget.
+     - medium
+     - study.toml runs tt, ss and ff with stretch rows limited to tt. Kitref and study rows are in the
+       budget (plan of record, sections 6 and 8).
+     - Study step.
+     - Not built yet. Open as ``open:review:DR-12``.
+   * - DR-13
+     - The 7 x 7 grid of the kit interpolates with 7 to 10 % error between 0.001 and 0.0234 pF at a
+       2.5 ns input (kit inv_1, slow corner, rising delay), enough to trip the between-points and
+       sharp-bend comparisons.
+     - medium
+     - A load point at 0.0085 pF is added, so delay and slew tables are 7 x 8.
+     - Combinational characterisation.
+     - Not built yet. Open as ``open:review:DR-13``.
+   * - DR-14
+     - The enumeration over 24 permutations gives 3,984 classes. Two are the constants, whose networks
+       would need ideal elements.
+     - low
+     - Constants are refused with that reason, and the 3,982 non-constant classes are printed beside
+       the 3,982 of the study.
+     - Network generator step.
+     - Not built yet. Open as ``open:review:DR-14``.
+   * - DR-15
+     - The locked area goal of 23.587 um2 is below 13 sites (23.5872 um2), so a cell as large as its
+       kit composite fails by rounding.
+     - low
+     - Locked area goals raised to 23.588 um2.
+     - Signoff ``goals`` on the locked 23.588 um2 goal.
+     - In place.
+   * - DR-16
+     - The plan gave the project's own pending keys the prefix ``brief:`` while the locked list used
+       another, and the lock refuses added rows that are not tool rows.
+     - low
+     - One prefix, ``open:``, in both.
+     - Signoff ``lock``.
+     - In place.
+
+
+3. Cases of the second review
+=============================
+
+The cases below were found by a second reading of the plan of record, and none of them has been
+simulated. No part they concern is built yet, so each row gives the rule that part must follow and the
+existing ``signoff/pending`` row that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 18 12
+
+   * - id
+     - failing case
+     - severity
+     - rule for the part
+     - covered by
+     - status
+   * - R2-1
+     - No test shows that one wrong copy is outvoted, or repaired in je_dftmrv_1. A feedback voter
+       wired to Q3, Q3 and Q1 passes DRC, LVS, ``logic`` and ``arcs`` because fault-free copies
+       always agree. The critical-charge run records only that the copy flipped.
+     - high
+     - A binding testbench flips each copy in turn at both stored values. Q must stay correct, and in
+       je_dftmrv_1 the flipped copy must be restored at the next clock edge with DE = 0.
+     - je_dftmrv_1 step and the critical-charge step.
+     - Not built yet. Open as ``open:cell:je_dftmrv_1`` and ``open:study:critical-charge``.
+   * - R2-2
+     - In Liberty the filters are plain buffers (Y = A), so buffer removal or timing repair in a user's
+       flow can remove or resize them, or insert them as buffers. je_dfrtmr_1 looks like a plain reset
+       flip-flop and can be swapped the same way.
+     - high
+     - Every library cell carries dont_use in Liberty. One shipped Tcl file sets dont_touch on every
+       ``je_*`` instance. The project's block uses it and the datasheets require it.
+     - Liberty writer, block step and datasheets.
+     - Not built yet. Open as ``jerkfree:liberty``, ``open:block`` and ``open:views:datasheets``.
+   * - R2-3
+     - Filter benches at 0.9 times the reject width and 1.1 times the pass width test easier pulses
+       than the stated widths, so either width can be missed by almost 10 % at a corner.
+     - medium
+     - Pulses of exactly the stated reject width and exactly the stated pass width, high-going and
+       low-going, at every corner. This replaces the filter bench rule of the plan of record,
+       section 6.
+     - Filter steps.
+     - Not built yet. Open as ``open:study:filter-widths`` and ``open:review:DR-7``.
+   * - R2-4
+     - The pass rule of the constraint search (Q switches and clock-to-Q is measured) converges on the
+       recovery boundary when applied to removal, so the removal time written is wrong.
+     - high
+     - Removal gets its own pass rule. With D = 1, Q and all three copies must stay at 0 through the
+       clock edge and the rest of the cycle, with no glitch above a stated level.
+     - Sequential characterisation of je_dfrtmr_1.
+     - Not built yet. Open as ``open:review:DR-6``, ``open:cell:je_dfrtmr_1`` and ``jerkfree:arcs``.
+   * - R2-5
+     - The CI budget leaves out separate rise and fall setup and hold tables (6, 12 and 18 searches a
+       grid point for je_dfrtmr_1, je_dftmrv_1 and je_sdfrtmr_1, about 21 core-minutes more a corner)
+       and the critical-charge bisection of the study (about 41 core-minutes). With both, 2-core CI
+       reaches about 131 minutes against the specification's 60.
+     - high
+     - Both are budgeted. Each search starts from its committed value with one probe that must pass
+       and one that must fail, and searches fully only if either disagrees.
+     - Every step. CI prints each step's time.
+     - Not built yet. Open as ``open:budget:ci-2-cores`` until a measured 2-core run is under 60
+       minutes.
