@@ -204,16 +204,17 @@ class RowCell:
         gate_bottom = {self.at(name): y for name, y in (gate_bottom or {}).items()}
         gate_top = {self.at(name): y for name, y in (gate_top or {}).items()}
         for segment in self.segments:
-            n_bottom, n_top, p_bottom, p_top = self.gate_range(segment)
-            left, right = segment[0].x - end, segment[-1].x + end
-            if n_top > n_bottom:
-                self.box("Activ", left, n_bottom, right, n_top)
-            if p_top > p_bottom:
-                self.box("Activ", left, p_bottom, right, p_top)
-            for item in segment:
+            _, n_top, p_bottom, _ = self.gate_range(segment)
+            for at, item in enumerate(segment):
                 if isinstance(item, Gate):
-                    bottom = gate_bottom.get(item.x, n_bottom - rule["Gat_c"])
-                    top = gate_top.get(item.x, p_top + rule["Gat_c"])
+                    # each gate gets its own strip height, so one device can differ from its neighbours
+                    left, right = segment[at - 1].x - end, segment[at + 1].x + end
+                    if item.nmos:
+                        self.box("Activ", left, n_top - item.nmos, right, n_top)
+                    if item.pmos:
+                        self.box("Activ", left, p_bottom, right, p_bottom + item.pmos)
+                    bottom = gate_bottom.get(item.x, n_top - (item.nmos or 0) - rule["Gat_c"])
+                    top = gate_top.get(item.x, p_bottom + (item.pmos or 0) + rule["Gat_c"])
                     self.box("GatPoly", item.x - rule["Gat_a"] / 2, bottom, item.x + rule["Gat_a"] / 2, top)
                     continue
                 for row in item.n_rows + item.p_rows:

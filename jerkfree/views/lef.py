@@ -62,7 +62,7 @@ def _open(path):
     if abs(layout.dbu - DBU) > 1e-9:
         raise LefError(f"{path}: database unit is {layout.dbu} um, not {DBU} um")
     cell = layout.cell(path.stem)
-    if cell is None:
+    if cell is None or not cell.is_top():
         raise LefError(f"{path}: no top cell called {path.stem}")
     return layout, cell
 
@@ -100,6 +100,8 @@ def _pin_shapes(layout, cell):
         if len(names) > 1:
             raise LefError(f"{where} holds the labels {' and '.join(names)}, a short")
         direction = shape.property(PIN_PROPERTY)
+        if direction is None:
+            raise LefError(f"{where} ({names[0]}) has no direction property")
         if direction not in DIRECTIONS:
             raise LefError(f"{where} ({names[0]}) has direction {direction!r}, "
                            f"expected one of {', '.join(DIRECTIONS)}")
