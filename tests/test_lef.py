@@ -53,7 +53,8 @@ def test_small_cell(tmp_path):
     out = tmp_path / "small.lef"
     write_lef([gds], out)
     text = out.read_text()
-    assert text.startswith('VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n')
+    assert text.startswith("#")
+    assert 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n' in text
     assert "SITE CoreSite" not in text.split("MACRO")[0]
 
     macro = parse(text)[lef_small.NAME]

@@ -62,7 +62,8 @@ class RowCell:
         self.x = {}
         self.segments = []
         self.pins = {}
-        self._place()
+        if self.columns:
+            self._place()
 
     # -------------------------------------------------------------------------
     # Placement of slots and gates
@@ -73,7 +74,7 @@ class RowCell:
         to_gate = rule["Cnt_a"] / 2 + rule["Cnt_f"] + rule["Gat_a"] / 2
         gate_to_gate = rule["Gat_a"] + rule["Gat_b"]
         across_break = rule["Cnt_a"] + 2 * rule["Cnt_c"] + rule["Act_b"]
-        if not self.columns or not isinstance(self.columns[0], Slot) or not isinstance(self.columns[-1], Slot):
+        if not isinstance(self.columns[0], Slot) or not isinstance(self.columns[-1], Slot):
             raise LayoutError(f"{self.name}: the column sequence must start and end with a contacted slot")
         x, previous, slots, gates, segment = self.origin, None, 0, 0, []
         for item in self.columns:
@@ -331,9 +332,12 @@ class RowCell:
                     raise LayoutError(f"{self.name}: {layer} reaches past the left cell edge")
         return self.template.sites(right) * self.template.site_width
 
-    def finish(self):
+    def finish(self, sites=None):
+        """Draw the template around what was drawn; sites only widens the cell."""
         self.check_pin_grid()
         self.cell_width = self.width()
+        if sites:
+            self.cell_width = max(self.cell_width, sites * self.template.site_width)
         self.sites = round(self.cell_width / self.template.site_width)
         self.draw_template(self.cell_width)
         return self.cell_width

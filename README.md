@@ -1,0 +1,52 @@
+# jerkfree
+
+jerkfree is a cell library for the IHP SG13G2 open PDK that adds what triple-modular redundancy needs
+and the kit's sg13g2_stdcell lacks: majority voters, a voter with a disagreement flag, voting flip-flops
+and single-event-transient filters. Every cell is drawn at transistor level by Python code on the kit's
+row template (3.78 um high, 0.48 um CoreSite), so it abuts the kit's own cells in the same rows. Next to
+the cells sits a study of three generation methods for static CMOS complex gates (FAC, FAC-PD and BDD),
+measured after extraction.
+
+## 1. Cells
+
+The cells built so far are listed below. Areas are the `CELL.area_um2` figures of
+`signoff run signoff/jerkfree.toml`, as run by `make test`.
+
+| cell | function | pins | sites | area (um2) |
+|---|---|---|---|---|
+| je_maji3_fac_1 | Y = !(A&B \| B&C \| A&C), FAC network of 10 transistors | A B C Y | 7 | 12.701 |
+| je_maj3_1 | Y = A&B \| B&C \| A&C, the same stage and an output inverter | A B C Y | 9 | 16.330 |
+
+Each cell has a schematic written by hand (`cells/CELL/CELL.spice`, in the kit's CDL style) and a
+separate layout source (`cells/CELL/layout.py`) with its own device widths. The layout step never reads
+the schematic, so LVS compares two independent descriptions. The cells are drawn with klayout.db. The
+first choice of the specification, PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2, is not used,
+because the plan of record (section 3.1) records that its cells fail the kit's DRC deck and that its IHP
+canvas is 5.31 um high and does not abut the kit's rows.
+
+## 2. Use
+
+Python 3.10 or later, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU Make, and the
+machine's sign-off command `signoff` with the tools it drives (KLayout, Magic, Netgen, ngspice) are
+needed. Install the package and its test dependencies with
+
+    python3 -m pip install -e ".[test]"
+
+then build and test with exactly these two commands:
+
+    make
+    make test
+
+`make` builds every view of every cell under `build/` (GDS in `build/gds`, LEF in
+`build/lef/jerkfree.lef`). `make test` runs the unit tests and then `signoff run signoff/jerkfree.toml`.
+`make views` copies the built LEF to the committed `lef/jerkfree.lef`. It is run by hand after a change
+of layout and never by CI, and signoff's `rebuilt` check compares the two.
+
+## 3. Sign-off
+
+`signoff` is the project's sign-off and a tool that the project needs. Its configuration is
+`signoff/jerkfree.toml`, which includes the locked limits in `signoff/jerkfree.limits.toml`. The last
+line of a run is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`, the list of items that are not built or not met yet, so the
+library is not signed off while that list holds a row. SIGNOFF FAIL and SIGNOFF ERROR fail `make test`
+and CI.
