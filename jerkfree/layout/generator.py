@@ -2,6 +2,7 @@
 # generator.py    Transistor columns, contacts, Metal1 and pins
 # -----------------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -23,7 +24,7 @@ class LayoutError(Exception):
 
 @dataclass
 class Slot:
-    """Diffusion between two gates: nets, contact rows and the shared width."""
+    """Diffusion at a strip end or between two gates: its nets and contact rows."""
     nmos: str = None
     pmos: str = None
     n_rows: tuple = ()
@@ -125,15 +126,11 @@ class RowCell:
         self.cell.shapes(self.layers[layer]).insert(db.Text(string, db.Trans(_um(x), _um(y))))
 
     def at(self, name):
-        """x of a slot (s0, s1, ...) or a gate (g0, g1, ...), with an optional +/- offset."""
-        for sign in "+-":
-            if sign in name[1:]:
-                base, offset = name.split(sign, 1) if name[0] != sign else (name, "0")
-                return self.at(base) + (float(offset) if sign == "+" else -float(offset))
-        try:
-            return self.x[name]
-        except KeyError:
-            raise LayoutError(f"{self.name}: no slot or gate called {name}") from None
+        """x of a slot (s0, s1, ...) or a gate (g0, g1, ...), with an optional offset (s0+0.2)."""
+        match = re.fullmatch(r"([sg]\d+)([+-]\d*\.?\d+)?", name)
+        if not match or match[1] not in self.x:
+            raise LayoutError(f"{self.name}: no slot or gate called {name}")
+        return self.x[match[1]] + float(match[2] or 0)
 
     def gate_range(self, segment):
         """Bottom and top of the nMOS and pMOS strips of a segment."""
@@ -153,8 +150,7 @@ class RowCell:
         rule = self.rules
         inset = rule["Cnt_c"] + rule["Cnt_a"] / 2
         if name == "channel":
-            template = self.template
-            return template.nwell_bottom + (rule["NW_c"] - rule["NW_d"]) / 2
+            return self.template.nwell_bottom + (rule["NW_c"] - rule["NW_d"]) / 2
         if name == "bottom":
             return self.template.substrate_tap[1] + rule["Gat_d"] + rule["Gat_a"] / 2
         n_bottom, n_top, p_bottom, p_top = self.gate_range(self.segment_of(x))
@@ -179,7 +175,6 @@ class RowCell:
         self.box("prBoundary", 0, 0, width, height)
         for net, rail, tap in (("VSS", template.vss_rail, template.substrate_tap),
                                ("VDD", template.vdd_rail, template.well_tap)):
-            self.box("Metal1", 0, rail[0], width, rail[1])
             self.pin(net, 0, rail[0], width, rail[1], "inout")
             self.box("Activ", 0, tap[0], width, tap[1])
             centre = (tap[0] + tap[1]) / 2
@@ -188,7 +183,7 @@ class RowCell:
                 self.box("Cont", x, centre - rule["Cnt_a"] / 2, x + rule["Cnt_a"], centre + rule["Cnt_a"] / 2)
                 x += template.site_width
         side = template.psd_beyond_side
-        self.box("pSD", -side, *[template.psd_tap[0]], width + side, template.psd_tap[1])
+        self.box("pSD", -side, template.psd_tap[0], width + side, template.psd_tap[1])
         self.box("pSD", -side, template.psd_pmos[0], width + side, template.psd_pmos[1])
         side = template.nwell_beyond_side
         self.box("NWell", -side, template.nwell[0], width + side, template.nwell[1])
@@ -275,10 +270,6 @@ class RowCell:
             self.box("Metal1", x - half, y - end, x + half, template.vdd_rail[1])
         else:
             raise LayoutError(f"{self.name}: no rail called {rail}")
-
-    def metal(self, x1, y1, x2, y2):
-        x1, x2 = self._x(x1), self._x(x2)
-        self.box("Metal1", x1, self._y(y1, x1), x2, self._y(y2, x1))
 
     def _x(self, value):
         return self.at(value) if isinstance(value, str) else value
