@@ -171,9 +171,10 @@ voter_half_pd_w exist.
 3. Cases of the second review
 =============================
 
-The cases below were found by a second reading of the plan of record, and none of them has been
-simulated. No part they concern is built yet, so each row gives the rule that part must follow and the
-existing ``signoff/pending`` row that keeps it open.
+The cases below were found by a second reading of the plan of record. Each holds for the plan as
+written, judged by reading it again against the case. None has been simulated, because no part they
+concern is built yet, so each row gives the rule that part must follow and the existing
+``signoff/pending`` row that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -223,8 +224,9 @@ existing ``signoff/pending`` row that keeps it open.
    * - R2-5
      - The CI budget leaves out separate rise and fall setup and hold tables (6, 12 and 18 searches a
        grid point for je_dfrtmr_1, je_dftmrv_1 and je_sdfrtmr_1, about 21 core-minutes more a corner)
-       and the critical-charge bisection of the study (about 41 core-minutes). With both, 2-core CI
-       reaches about 131 minutes against the specification's 60.
+       and the critical-charge bisection of the study (about 41 core-minutes for one stored state of
+       these cells). With both, 2-core CI reaches about 131 minutes against the specification's 60,
+       before the other stored value and clock level are counted.
      - high
      - Both are budgeted. Each search starts from its committed value with one probe that must pass
        and one that must fail, and searches fully only if either disagrees.
