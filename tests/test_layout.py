@@ -147,3 +147,14 @@ def test_cells_build_without_schematics(tmp_path):
 def test_missing_recipe(tmp_path):
     with pytest.raises(LayoutError, match="no layout source"):
         build(["je_none_1"], tmp_path, tmp_path / "gds")
+
+
+def test_contact_off_its_diffusion():
+    # s2 lies between two 0.36 um gates, but n_low follows the 0.72 um gate of the segment
+    columns = [Slot("a", "a", ("n_low",), ()), Gate("A", 0.72, 0.5), Slot("b", "b", ("n_high",), ()),
+               Gate("B", 0.36, 0.5), Slot("c", "c", ("n_low",), ()), Gate("C", 0.36, 0.5),
+               Slot("d", "d", ("n_high",), ())]
+    with pytest.raises(LayoutError, match="x = 1.52. on row n_low"):
+        RowCell("je_test", columns, origin=0.5).draw_devices()
+    columns[4] = Slot("c", "c", ("n_high",), ())
+    RowCell("je_test", columns, origin=0.5).draw_devices()

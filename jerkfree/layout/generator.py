@@ -199,6 +199,7 @@ class RowCell:
         end = rule["Cnt_c"] + half_contact
         gate_bottom = {self.at(name): y for name, y in (gate_bottom or {}).items()}
         gate_top = {self.at(name): y for name, y in (gate_top or {}).items()}
+        contacts = []
         for segment in self.segments:
             _, n_top, p_bottom, _ = self.gate_range(segment)
             for at, item in enumerate(segment):
@@ -216,6 +217,14 @@ class RowCell:
                 for row in item.n_rows + item.p_rows:
                     y = self.row(row, item.x)
                     self.box("Cont", item.x - half_contact, y - half_contact, item.x + half_contact, y + half_contact)
+                    contacts.append((row, item.x, y))
+
+        # rows follow the widest gate of a segment, so a slot between narrower gates can lose its diffusion
+        activ = db.Region(self.cell.shapes(self.layers["Activ"])).merged()
+        for row, x, y in contacts:
+            need = db.Region(db.Box(_um(x - end), _um(y - end), _um(x + end), _um(y + end)))
+            if not (need - activ).is_empty():
+                raise LayoutError(f"{self.name}: contact at x = {x:.3f} on row {row} is not enclosed by its diffusion")
 
     def gate_contact(self, gate, row, at=None):
         """Poly pad and contact on a gate, shifted to x of `at` when given."""
