@@ -10,10 +10,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..layout.generator import DIRECTIONS, PIN_PROPERTY
+from ..layout.generator import DBU, DIRECTIONS, PIN_PROPERTY
 from ..rules import LAYERS, Template
 
-DBU = 0.001
 RAILS = {"VDD": "POWER", "VSS": "GROUND"}
 
 log = logging.getLogger("jerkfree.views.lef")
