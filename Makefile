@@ -10,7 +10,7 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := build/lef/jerkfree.lef
 SOURCES := $(wildcard jerkfree/*.py jerkfree/layout/*.py)
 
-.PHONY: all layout lef views test unit signoff clean
+.PHONY: all layout lef views networks bench-networks test unit signoff clean
 
 all: layout lef
 
@@ -31,6 +31,17 @@ $(LEF): $(GDS) jerkfree/views/lef.py
 # Committed views are copied from build/ by hand and never by CI.
 views: all
 	cp $(LEF) lef/jerkfree.lef
+
+# -----------------------------------------------------------------------------
+# Network generator over every 4-input P-class
+# -----------------------------------------------------------------------------
+
+networks:
+	$(PYTHON) -m jerkfree.networks classes --out build/networks --study tests/fixtures/study_figures.csv
+
+# One core, for the figure in doc/networks.rst
+bench-networks:
+	taskset -c 0 $(PYTHON) bench/networks.py --out build/bench-networks
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

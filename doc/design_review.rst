@@ -6,18 +6,19 @@ jerkfree design review
 1. Review and open findings
 ===========================
 
-Before design work the plan of record was examined for faults that can be shown by a concrete failing
-case, and the plan was changed for each finding. A finding is covered only by the test or run named in
-its row, and until that part is built it stays open under the ``signoff/pending`` key in its status.
+Before design work the library's architecture was examined for faults that can be shown by a concrete
+failing case, and the architecture was changed for each finding. A finding is covered only by the test
+or run named in its row, and until that part is built it stays open under the ``signoff/pending`` key
+in its status.
 
 
-2. Findings on the plan of record
-=================================
+2. Findings on the architecture
+===============================
 
-The findings of the design review of the plan of record are listed below with the test or run that
-covers each one. In this first build only the rule table, the layout generator, je_maji3_fac_1,
-je_maj3_1, the LEF writer, the sign-off configuration and the faults maj3_inner_cut and
-voter_half_pd_w exist.
+The findings of the design review of the architecture are listed below with the test or run that
+covers each one. So far the rule table, the layout generator, je_maji3_fac_1, je_maj3_1, the LEF
+writer, the network generator with its switch-level evaluator, the sign-off configuration and the
+faults maj3_inner_cut and voter_half_pd_w exist.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +35,8 @@ voter_half_pd_w exist.
        LIB_FILES from TYP_LIB_FILES and ADDITIONAL_TYP_LIBS only. Synthesis and STA would never see a
        ``je_`` cell.
      - high
-     - The block adds the library through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS (plan of
-       record, section 5).
+     - The block adds the library through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS (architecture,
+       section 5).
      - Block step. A test fails unless every row cell is instantiated in the routed netlist, and
        signoff ``routed`` runs on the block.
      - Not built yet. Open as ``open:review:DR-1``.
@@ -53,7 +54,7 @@ voter_half_pd_w exist.
        changes layout and schematic together. LVS still passes and voter_half_pd_w is never caught.
      - high
      - cells/CELL/layout.py is the layout source with its own widths, and the layout step never reads
-       cells/CELL/CELL.spice. Faults patch layout.py (plan of record, section 3.2).
+       cells/CELL/CELL.spice. Faults patch layout.py (architecture, section 3.2).
      - Unit test that lays out je_maji3_fac_1 and je_maj3_1 with the schematics absent. Faults
        maj3_inner_cut and voter_half_pd_w, each of which must fail ``lvs:je_maj3_1``.
      - In place.
@@ -62,7 +63,7 @@ voter_half_pd_w exist.
        signoff run empties its report folder first.
      - medium
      - ``make test`` runs signoff on jerkfree, study and kitref, then ``make study``, which fails when a
-       report is missing (plan of record, section 3).
+       report is missing (architecture, section 3).
      - Study step. CI order and a missing-report test.
      - Not built yet. Open as ``open:review:DR-4``.
    * - DR-5
@@ -80,7 +81,7 @@ voter_half_pd_w exist.
      - high
      - Every probe starts from a known Q and passes only on a measured switch of Q. Brackets come from
        extrapolation and are widened until a pass and a fail are seen within -3 to +6 ns, else the
-       deck fails. A missing measure is an error (plan of record, section 4).
+       deck fails. A missing measure is an error (architecture, section 4).
      - Sequential characterisation. Unit tests with the pass edge outside the first bracket on each
        side, and a failed-measure deck.
      - Not built yet. Open as ``open:review:DR-6``.
@@ -99,16 +100,16 @@ voter_half_pd_w exist.
        all three copies of the next register.
      - medium
      - Every node with a diffusion is struck. Shared nodes are judged at the cell output, and the
-       smallest shared-node charge is the figure of the cell (plan of record, section 6).
+       smallest shared-node charge is the figure of the cell (architecture, section 6).
      - Critical-charge step of the study.
      - Not built yet. Open as ``open:review:DR-8``.
    * - DR-9
-     - On 2 cores the plan's own figures add up to over 86 minutes of CI, and the recount to over 120
-       minutes, at which a submission is refused.
+     - On 2 cores the architecture's own figures add up to over 86 minutes of CI, and the recount to
+       over 120 minutes, at which a submission is refused.
      - high
      - The 2-core budget of record uses measured per-transient times (0.21 s with the integrator's step
        control, 0.52 s at a 5 ps step) and states about 90 minutes, over the specification's 60
-       (plan of record, section 8).
+       (architecture, section 8).
      - Every step. CI prints each step's time, and the first characterisation step measures the
        per-transient times.
      - Open as ``open:budget:ci-2-cores`` until a measured 2-core run is under 60 minutes.
@@ -116,7 +117,7 @@ voter_half_pd_w exist.
      - The budget priced all three flip-flops like je_dfrtmr_1, but DE of je_dftmrv_1 and SCE of
        je_sdfrtmr_1 need setup and hold at both stored levels (6 and 10 searches a grid point).
      - high
-     - Per-cell table of searches and transients (plan of record, section 8). Case R2-5 in section 3
+     - Per-cell table of searches and transients (architecture, section 8). Case R2-5 in section 3
        raises the counts.
      - Characterisation steps, which report core-minutes per cell.
      - Not built yet. Open as ``open:review:DR-10``.
@@ -133,7 +134,7 @@ voter_half_pd_w exist.
        corners. Kitref and the study had no budget.
      - medium
      - study.toml runs tt, ss and ff with stretch rows limited to tt. Kitref and study rows are in the
-       budget (plan of record, sections 6 and 8).
+       budget (architecture, sections 6 and 8).
      - Study step.
      - Not built yet. Open as ``open:review:DR-12``.
    * - DR-13
@@ -150,8 +151,9 @@ voter_half_pd_w exist.
      - low
      - Constants are refused with that reason, and the 3,982 non-constant classes are printed beside
        the 3,982 of the study.
-     - Network generator step.
-     - Not built yet. Open as ``open:review:DR-14``.
+     - ``tests/test_networks.py`` (constants refused, class counts of 1 to 4 inputs) and ``make
+       networks``, which prints 3,984 classes, 3,982 not constant, beside the study's 3,982 in CI.
+     - In place.
    * - DR-15
      - The locked area goal of 23.587 um2 is below 13 sites (23.5872 um2), so a cell as large as its
        kit composite fails by rounding.
@@ -160,8 +162,8 @@ voter_half_pd_w exist.
      - Signoff ``goals`` on the locked 23.588 um2 goal.
      - In place.
    * - DR-16
-     - The plan gave the project's own pending keys the prefix ``brief:`` while the locked list used
-       another, and the lock refuses added rows that are not tool rows.
+     - The architecture gave the project's own pending keys the prefix ``brief:`` while the locked list
+       used another, and the lock refuses added rows that are not tool rows.
      - low
      - One prefix, ``open:``, in both.
      - Signoff ``lock``.
@@ -171,7 +173,7 @@ voter_half_pd_w exist.
 3. Cases of the second review
 =============================
 
-The cases below were found by a second reading of the plan of record. Each holds for the plan as
+The cases below were found by a second reading of the architecture. Each holds for it as
 written, judged by reading it again against the case. None has been simulated, because no part they
 concern is built yet, so each row gives the rule that part must follow and the existing
 ``signoff/pending`` row that keeps it open.
@@ -209,7 +211,7 @@ concern is built yet, so each row gives the rule that part must follow and the e
        than the stated widths, so either width can be missed by almost 10 % at a corner.
      - medium
      - Pulses of exactly the stated reject width and exactly the stated pass width, high-going and
-       low-going, at every corner. This replaces the filter bench rule of the plan of record,
+       low-going, at every corner. This replaces the filter bench rule of the architecture,
        section 6.
      - Filter steps.
      - Not built yet. Open as ``open:study:filter-widths`` and ``open:review:DR-7``.

@@ -1,0 +1,542 @@
+# -----------------------------------------------------------------------------
+# switchlevel.py    Switch-level truth check of CMOS netlists
+# -----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+from typing import NamedTuple
+
+MODELS = {
+    "sg13_lv_nmos": "n",
+    "sg13_hv_nmos": "n",
+    "sg13_lv_pmos": "p",
+    "sg13_hv_pmos": "p",
+}
+MAX_INPUTS = 6
+
+FLOATING       = "floating"
+SHORT          = "short"
+WRONG_VALUE    = "wrong value"
+UNDEFINED_GATE = "undefined gate"
+FAULT_ORDER    = {UNDEFINED_GATE: 0, FLOATING: 1, SHORT: 2, WRONG_VALUE: 3}
+
+SPACED_EQUALS = re.compile(r"\s*=\s*")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*", re.IGNORECASE)
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+          "g": 1e9, "t": 1e12}
+
+
+class SwitchLevelError(Exception):
+    pass
+
+
+class NetlistError(SwitchLevelError):
+    def __init__(self, source, line, reason):
+        self.source = str(source)
+        self.line = line
+        self.reason = reason
+        where = f"{source} line {line}" if line else str(source)
+        super().__init__(f"{where}: {reason}")
+
+
+class EvaluationError(SwitchLevelError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Circuit
+# -----------------------------------------------------------------------------
+
+class Transistor(NamedTuple):
+    name: str
+    kind: str          # "n" or "p"
+    drain: str         # net keys, lower case
+    gate: str
+    source: str
+    bulk: str
+    line: int
+    parameters: tuple = ()   # name=value items as written
+
+    def parameter(self, name):
+        """A parameter in SI units, None where the line has none."""
+        for item in self.parameters:
+            key, value = item.split("=", 1)
+            if key.lower() == name:
+                return _number(value, f"device {self.name}", self.line)
+        return None
+
+
+class Resistor(NamedTuple):
+    name: str
+    first: str
+    second: str
+    line: int
+
+
+@dataclass(frozen=True, eq=False)
+class Circuit:
+    name: str
+    pins: tuple
+    transistors: tuple
+    resistors: tuple
+    spelling: dict     # net key -> net name as first written, pins first
+    source: str
+    line: int
+
+    @property
+    def devices(self):
+        return len(self.transistors)
+
+    def net(self, key):
+        return self.spelling.get(key, key)
+
+
+class _Subckt:
+    def __init__(self, name, pins, line):
+        self.name = name
+        self.pins = pins
+        self.line = line
+        self.transistors = []
+        self.resistors = []
+        self.spelling = {}
+        self.elements = set()
+        for pin in pins:
+            self.spelling[pin.lower()] = pin
+
+    def key(self, net):
+        key = net.lower()
+        if key not in self.spelling:
+            self.spelling[key] = net
+        return key
+
+    def circuit(self, source):
+        return Circuit(self.name, tuple(self.pins), tuple(self.transistors), tuple(self.resistors),
+                       self.spelling, source, self.line)
+
+
+# -----------------------------------------------------------------------------
+# Netlist reading
+# -----------------------------------------------------------------------------
+
+def read_netlist(path, name=None):
+    """The subckt called name from a SPICE or CDL file (the only one if name is None)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(path, 0, "netlist file does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(path, 0, f"netlist file cannot be read ({error})") from None
+    return parse_netlist(text, name, source=str(path))
+
+
+def parse_netlist(text, name=None, source="<netlist>"):
+    circuits = parse_subckts(text, source)
+    if name is None:
+        if not circuits:
+            raise NetlistError(source, 0, "holds no .subckt")
+        if len(circuits) > 1:
+            names = ", ".join(circuit.name for circuit in circuits.values())
+            raise NetlistError(source, 0, f"holds {len(circuits)} subckts ({names}), so one must be named")
+        return next(iter(circuits.values()))
+    try:
+        return circuits[name.lower()]
+    except KeyError:
+        raise NetlistError(source, 0, f"holds no .subckt named {name}") from None
+
+
+def _logical_lines(text, source):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        stripped = raw.strip()
+        if not stripped or stripped[0] == "*":
+            continue
+        if stripped[0] == "+":
+            if not lines:
+                raise NetlistError(source, number, "continuation line with no line before it to continue")
+            lines[-1][1] += " " + stripped[1:]
+            continue
+        lines.append([number, stripped])
+    return lines
+
+
+def _positional(line, fields, source, number):
+    """Count of fields before the first name=value parameter."""
+    cut = line.find("=")
+    if cut < 0:
+        return len(fields)
+    count = len(line[:cut].split()) - 1
+    if line.count("=") != len(fields) - count or line[-1] == "=":
+        for item in fields[count:]:
+            if item.count("=") != 1 or item[0] == "=" or item[-1] == "=":
+                raise NetlistError(source, number, f"parameter '{item}' is not of the form name=value")
+    return count
+
+
+def _number(text, source, number):
+    """A SPICE value with its scale suffix (720.00n, 1.12u, 64.8f)."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise NetlistError(source, number, f"parameter value '{text}' is not a number")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def parse_subckts(text, source="<netlist>"):
+    """Every subckt of a netlist text, keyed by lower-case name, in file order."""
+    circuits = {}
+    current = None
+
+    for number, line in _logical_lines(text, source):
+        if "=" in line and (" =" in line or "= " in line):
+            line = SPACED_EQUALS.sub("=", line)
+        fields = line.split()
+        head = fields[0].lower()
+
+        # Control lines
+        if head[0] == ".":
+            if head == ".subckt":
+                if current is not None:
+                    raise NetlistError(source, number,
+                                       f".subckt inside .subckt {current.name}, which opens on line "
+                                       f"{current.line} and has no .ends")
+                count = _positional(line, fields, source, number)
+                if count < 2:
+                    raise NetlistError(source, number, ".subckt has no name")
+                name = fields[1]
+                if name.lower() in circuits:
+                    raise NetlistError(source, number, f".subckt {name} is defined twice")
+                pins = fields[2:count]
+                seen = set()
+                for pin in pins:
+                    if pin.lower() in seen:
+                        raise NetlistError(source, number, f"pin {pin} is listed twice")
+                    seen.add(pin.lower())
+                current = _Subckt(name, pins, number)
+            elif head == ".ends":
+                if current is None:
+                    raise NetlistError(source, number, ".ends with no open .subckt")
+                if len(fields) > 1 and fields[1].lower() != current.name.lower():
+                    raise NetlistError(source, number,
+                                       f".ends {fields[1]} does not close .subckt {current.name}")
+                circuits[current.name.lower()] = current.circuit(source)
+                current = None
+            elif head == ".end":
+                break
+            else:
+                raise NetlistError(source, number, f"unsupported control line {fields[0]}")
+            continue
+
+        # Elements
+        if current is None:
+            raise NetlistError(source, number, f"element {fields[0]} lies outside any .subckt")
+        if head in current.elements:
+            raise NetlistError(source, number, f"element name {fields[0]} is used twice in {current.name}")
+        current.elements.add(head)
+        letter = head[0]
+        count = _positional(line, fields, source, number)
+
+        if letter in "mx":
+            if count < 6:
+                raise NetlistError(source, number,
+                                   f"too few fields for a transistor ({count} given, 6 needed for name "
+                                   f"drain gate source bulk model)")
+            model = fields[count - 1]
+            kind = MODELS.get(model.lower())
+            if kind is None:
+                raise NetlistError(source, number, f"unknown model or subcircuit '{model}'")
+            if count > 6:
+                raise NetlistError(source, number,
+                                   f"too many fields for a transistor ({count} before the parameters, "
+                                   f"6 expected)")
+            spelling = current.spelling
+            drain, gate, source_net, bulk = keys = [net.lower() for net in fields[1:5]]
+            for key, net in zip(keys, fields[1:5]):
+                if key not in spelling:
+                    spelling[key] = net
+            current.transistors.append(Transistor(fields[0], kind, drain, gate, source_net, bulk, number,
+                                                  tuple(fields[count:])))
+        elif letter == "r":
+            if count < 3 or len(fields) < 4:
+                raise NetlistError(source, number, "too few fields for a resistor (name node node value)")
+            current.resistors.append(Resistor(fields[0], current.key(fields[1]), current.key(fields[2]),
+                                              number))
+        elif letter == "c":
+            if count < 3 or len(fields) < 4:
+                raise NetlistError(source, number, "too few fields for a capacitor (name node node value)")
+        else:
+            raise NetlistError(source, number, f"unknown element letter '{fields[0][0]}' in {fields[0]}")
+
+    if current is not None:
+        raise NetlistError(source, current.line, f".subckt {current.name} has no .ends")
+    return circuits
+
+
+# -----------------------------------------------------------------------------
+# Results
+# -----------------------------------------------------------------------------
+
+class Miss(NamedTuple):
+    vector: str        # e.g. "A=1 B=0 C=1"
+    net: str
+    fault: str
+
+
+@dataclass(frozen=True)
+class Evaluation:
+    circuit: str
+    inputs: tuple
+    output: str
+    table: int         # expected output, bit k for input vector k
+    found: int         # vectors in which the output is driven high
+    driven: int        # vectors in which the output is driven to exactly one supply
+    devices: int
+    misses: tuple
+
+    @property
+    def passed(self):
+        return not self.misses
+
+    @property
+    def vectors(self):
+        return 1 << len(self.inputs)
+
+    def __str__(self):
+        state = "pass" if self.passed else f"{len(self.misses)} misses"
+        lines = [f"{self.circuit}: {self.devices} transistors, {self.vectors} vectors, {state}"]
+        lines += [f"  {miss.vector}: {miss.net} {miss.fault}" for miss in self.misses]
+        return "\n".join(lines)
+
+
+def vector_name(inputs, vector):
+    if not inputs:
+        return "(no inputs)"
+    return " ".join(f"{name}={vector >> i & 1}" for i, name in enumerate(inputs))
+
+
+@lru_cache(maxsize=None)
+def _input_masks(count):
+    masks = []
+    for i in range(count):
+        mask = 0
+        for vector in range(1 << count):
+            if vector >> i & 1:
+                mask |= 1 << vector
+        masks.append(mask)
+    return tuple(masks)
+
+
+# -----------------------------------------------------------------------------
+# Evaluation
+# -----------------------------------------------------------------------------
+
+def _check_roles(circuit, inputs, output, supplies):
+    if isinstance(inputs, str):
+        raise EvaluationError(f"{circuit.name}: inputs must be a list of pin names, not the string "
+                              f"'{inputs}'")
+    inputs = tuple(inputs)
+    if len(inputs) > MAX_INPUTS:
+        raise EvaluationError(f"{circuit.name}: {len(inputs)} inputs given, at most {MAX_INPUTS} are "
+                              f"supported ({1 << MAX_INPUTS} vectors)")
+    if isinstance(supplies, str) or len(supplies) != 2:
+        raise EvaluationError(f"{circuit.name}: supplies must be a pair (high, low), not {supplies!r}")
+    pins = {pin.lower() for pin in circuit.pins}
+    roles = {}
+    named = [("input", name) for name in inputs] + [("output", output), ("high supply", supplies[0]),
+                                                    ("low supply", supplies[1])]
+    for role, name in named:
+        key = str(name).lower()
+        if key not in pins:
+            raise EvaluationError(f"{circuit.name}: {role} {name} is not a pin of the subckt "
+                                  f"(pins: {' '.join(circuit.pins)})")
+        if key in roles:
+            raise EvaluationError(f"{circuit.name}: pin {name} is named as {roles[key]} and as {role}")
+        roles[key] = role
+    return inputs
+
+
+def evaluate(circuit, inputs, output, table, supplies=("VDD", "VSS")):
+    """Check every input vector of circuit against table, the truth table of output.
+
+    Bit k of table is the expected output for input vector k, and bit i of k is the value of inputs[i].
+    """
+    inputs = _check_roles(circuit, inputs, output, supplies)
+    vectors = 1 << len(inputs)
+    full = (1 << vectors) - 1
+    if isinstance(table, bool) or not isinstance(table, int):
+        raise EvaluationError(f"{circuit.name}: table must be an int, not {type(table).__name__}")
+    if not 0 <= table <= full:
+        raise EvaluationError(f"{circuit.name}: table {table:#x} does not fit {vectors} vectors "
+                              f"(0 to {full:#x})")
+
+    # Net index and terminals
+    keys = list(circuit.spelling)
+    index = {key: i for i, key in enumerate(keys)}
+    size = len(keys)
+    up = [0] * size
+    down = [0] * size
+    fixed = [False] * size
+    high, low = index[supplies[0].lower()], index[supplies[1].lower()]
+    up[high] = full
+    down[low] = full
+    fixed[high] = fixed[low] = True
+    for name, mask in zip(inputs, _input_masks(len(inputs))):
+        i = index[name.lower()]
+        up[i], down[i], fixed[i] = mask, full ^ mask, True
+    value = up[:]
+    defined = [full] * size
+
+    # Channels and stage outputs
+    channels = []
+    checked = [False] * size
+    for device in circuit.transistors:
+        gate = index[device.gate]
+        checked[gate] = True
+        channels.append((index[device.drain], index[device.source], gate, device.kind))
+    for resistor in circuit.resistors:
+        channels.append((index[resistor.first], index[resistor.second], -1, "r"))
+    output_index = index[output.lower()]
+    checked[output_index] = True
+
+    # Channel-connected stages
+    parent = list(range(size))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for a, b, _, _ in channels:
+        if not fixed[a] and not fixed[b]:
+            parent[find(a)] = find(b)
+    stages = {}
+    for i in range(size):
+        if not fixed[i]:
+            stages.setdefault(find(i), ([], []))[0].append(i)
+    between_terminals = []
+    for channel in channels:
+        a, b = channel[0], channel[1]
+        if a == b:
+            continue
+        if fixed[a] and fixed[b]:
+            between_terminals.append(channel)
+        else:
+            stages[find(b if fixed[a] else a)][1].append(channel)
+
+    order = _stage_order(circuit, keys, stages, fixed, find)
+
+    # Stage values, all vectors at once
+    misses = []
+    for root in order:
+        nets, links = stages[root]
+        unknown = 0
+        live = []
+        for a, b, gate, kind in links:
+            if kind == "r":
+                conducts = full
+            else:
+                unknown |= full ^ defined[gate]
+                conducts = value[gate] if kind == "n" else defined[gate] & ~value[gate]
+            if conducts:
+                live.append((a, b, conducts))
+        _settle(live, up, down, fixed)
+
+        known = full ^ unknown
+        stage_short = 0
+        for i in nets:
+            pulled_up, pulled_down = up[i], down[i]
+            value[i] = pulled_up & ~pulled_down & known
+            defined[i] = (pulled_up ^ pulled_down) & known
+            if checked[i]:
+                short = pulled_up & pulled_down & known
+                stage_short |= short
+                misses.append((unknown, i, UNDEFINED_GATE))
+                misses.append((full & ~(pulled_up | pulled_down) & known, i, FLOATING))
+                misses.append((short, i, SHORT))
+
+        # A crowbar can bypass every stage output (through a stack node), so the other nets are
+        # checked for shorts too, in the vectors where no stage output already reports one.
+        for i in nets:
+            if not checked[i]:
+                misses.append((up[i] & down[i] & known & ~stage_short, i, SHORT))
+
+    for a, b, gate, kind in between_terminals:
+        if kind == "r":
+            conducts, unknown = full, 0
+        else:
+            unknown = full ^ defined[gate]
+            conducts = value[gate] if kind == "n" else defined[gate] & ~value[gate]
+        fight = (up[a] & down[b]) | (down[a] & up[b])
+        misses.append((conducts & fight & ~unknown, a, SHORT))
+        misses.append((unknown & fight, a, UNDEFINED_GATE))
+
+    misses.append(((value[output_index] ^ table) & defined[output_index], output_index, WRONG_VALUE))
+
+    listed = []
+    for mask, net, fault in misses:
+        vector = 0
+        while mask:
+            if mask & 1:
+                listed.append((vector, net, FAULT_ORDER[fault], fault))
+            mask >>= 1
+            vector += 1
+    listed.sort()
+    names = {}
+    result = []
+    for vector, net, _, fault in listed:
+        if vector not in names:
+            names[vector] = vector_name(inputs, vector)
+        result.append(Miss(names[vector], circuit.net(keys[net]), fault))
+
+    return Evaluation(circuit.name, inputs, circuit.net(keys[output_index]), table,
+                      value[output_index], defined[output_index], circuit.devices, tuple(result))
+
+
+def _stage_order(circuit, keys, stages, fixed, find):
+    """Stages in dependency order, each after the stages that drive its gates."""
+    feeds = {root: set() for root in stages}
+    waiting = {root: 0 for root in stages}
+    for root, (_, links) in stages.items():
+        sources = {find(gate) for _, _, gate, kind in links if kind != "r" and not fixed[gate]}
+        for source in sources:
+            feeds[source].add(root)
+        waiting[root] = len(sources)
+
+    order = [root for root, count in waiting.items() if count == 0]
+    for root in order:
+        for target in feeds[root]:
+            waiting[target] -= 1
+            if waiting[target] == 0:
+                order.append(target)
+
+    if len(order) < len(stages):
+        done = set(order)
+        looped = sorted(i for root in stages if root not in done for i in stages[root][0])
+        names = " ".join(circuit.net(keys[i]) for i in looped)
+        raise EvaluationError(f"{circuit.name}: combinational loop between stages, left unresolved "
+                              f"nets {names}")
+    return order
+
+
+def _settle(links, up, down, fixed):
+    """Spread pull-up and pull-down masks over conducting channels until nothing changes."""
+    changed = True
+    while changed:
+        changed = False
+        for a, b, conducts in links:
+            pull_up = (up[a] | up[b]) & conducts
+            pull_down = (down[a] | down[b]) & conducts
+            if not fixed[a] and (pull_up & ~up[a] or pull_down & ~down[a]):
+                up[a] |= pull_up
+                down[a] |= pull_down
+                changed = True
+            if not fixed[b] and (pull_up & ~up[b] or pull_down & ~down[b]):
+                up[b] |= pull_up
+                down[b] |= pull_down
+                changed = True
+
+
+def check_file(path, inputs, output, table, name=None, supplies=("VDD", "VSS")):
+    return evaluate(read_netlist(path, name), inputs, output, table, supplies)

@@ -1,0 +1,7 @@
+* Deliberately different nand2: B sits at the output end of the stack and A at VSS
+.SUBCKT nand2 A B Y VDD VSS
+MN0 Y B n1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 n1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

@@ -1,0 +1,8 @@
+* Deliberately broken netlist. MN1 on line 5 has lost its bulk and model fields.
+.SUBCKT garbled_line A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y A n1 VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MN1 n1 B VSS m=1 w=720.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

@@ -1,0 +1,8 @@
+* Deliberately broken netlist. MP1 on line 7 names a model that the PDK does not have.
+.SUBCKT unknown_model A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y A n1 VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MN1 n1 B VSS VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 Y B VDD VDD sg13_lv_pfet m=1 w=1.12u l=130.00n ng=1
+.ENDS

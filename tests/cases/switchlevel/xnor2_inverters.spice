@@ -1,0 +1,23 @@
+* xnor2 with input inverters, y = !(a & !b | !a & b)
+.SUBCKT xnor2_inverters a b y VDD VSS
+*.PININFO a:I b:I y:O VDD:B VSS:B
+
+* input inverters
+MN0 a_n a VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP0 a_n a VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN1 b_n b VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP1 b_n b VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+
+* pull-down, a & b_n | a_n & b
+MN2 y a n1 VSS sg13_lv_nmos
++ m=1 w=720.00n l=130.00n ng=1
+MN3 n1 b_n VSS VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MN4 Y A_N n2 VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MN5 n2 b VSS VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+
+* pull-up, (a | b_n) in series with (a_n | b)
+MP2 p1 a VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP3 p1 b_n VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP4 y a_n p1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP5 y b p1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS xnor2_inverters

@@ -20,9 +20,10 @@ The cells built so far are listed below. Areas are the `CELL.area_um2` figures o
 Each cell has a schematic written by hand (`cells/CELL/CELL.spice`, in the kit's CDL style) and a
 separate layout source (`cells/CELL/layout.py`) with its own device widths. The layout step never reads
 the schematic, so LVS compares two independent descriptions. The cells are drawn with klayout.db. The
-first choice of the specification, PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2, is not used,
-because the plan of record (section 3.1) records that its cells fail the kit's DRC deck and that its IHP
-canvas is 5.31 um high and does not abut the kit's rows.
+first choice of the specification, PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2, is not used. On
+the 3.78 um template its nand2 fails the kit's DRC deck (CntB.a1, CntB.b2, Cnt.d, Gat.c, pSD.i, LU.a and
+M1.c1), its flip-flop does not fit one row, and its own IHP canvas is 5.31 um high, which does not abut
+the kit's rows. That trial is not yet repeated inside the project.
 
 ## 2. Use
 
@@ -42,7 +43,34 @@ then build and test with exactly these two commands:
 `make views` copies the built LEF to the committed `lef/jerkfree.lef`. It is run by hand after a change
 of layout and never by CI, and signoff's `rebuilt` check compares the two.
 
-## 3. Sign-off
+## 3. Network generator
+
+`jerkfree.networks` builds static CMOS complex gates by the three methods of the study of logic-network
+generation methods for static CMOS complex gates (chapter 3). The gate computes Y = !f, with the
+pull-down network conducting on f and the pull-up network on !f.
+
+| method | pull-down network | pull-up network |
+|---|---|---|
+| FAC | factored exact minimum sum of products of f | factored exact minimum sum of products of !f |
+| FAC-PD | f as written | topological dual of the pull-down network |
+| BDD | reduced ordered BDD of f, in the input order with the least series stack | the same for !f |
+
+Complemented literals are read from input inverters, which are counted. Every device has the kit's
+drive-1 width (nMOS 0.74 um, pMOS 1.12 um), as the kit's own drive-1 complex gates keep whatever their
+stack depth. The columns are ordered along a common Euler path of both networks where one exists, else
+with the fewest diffusion breaks found. A separate switch-level evaluator (`jerkfree.switchlevel`) reads
+each emitted netlist back and checks every input vector.
+
+    python -m jerkfree.networks gate 'a*b+b*c+a*c' --method FAC --name je_maji3_fac_1
+    make networks
+
+`make networks` generates all three networks for every non-constant 4-input P-class, runs the evaluator
+on each, writes `build/networks/summary.csv` and prints the means per method beside the study's own
+figures, which come from another node and are context only. Networks that fail the evaluator are
+printed as a list of misses and do not stop the run. The one-core time of that run is in
+`doc/networks.rst`.
+
+## 4. Sign-off
 
 `signoff` is the project's sign-off and a tool that the project needs. Its configuration is
 `signoff/jerkfree.toml`, which includes the locked limits in `signoff/jerkfree.limits.toml`. The last
