@@ -31,6 +31,12 @@ The methods differ as follows.
        and then the fewest devices
      - the same for !f, with its own input order
 
+The least-literal factoring searches every kernel and literal divisor. Up to four inputs it runs to
+the end. Above four inputs it stops after 2,000 sub-expressions and the sum of products is then
+factored literal by literal, which the network records (six-input parity is factored that way in
+0.3 s, where the full search did not end within five minutes). The minimum cover search stops with an
+error after 1,000,000 search nodes.
+
 A complemented literal is read from an input inverter, and every inverter is counted in the
 transistor figures. Every device has the kit's drive-1 width, nMOS 0.74 um and pMOS 1.12 um at
 l = 0.13 um, because the kit's own drive-1 complex gates (sg13g2_nand3_1, sg13g2_nor3_1,

@@ -13,7 +13,7 @@ from jerkfree.networks import ExpressionError, NetworkError, generate, parse, so
 from jerkfree.networks.bdd import ONE, ZERO, build, least_stacks
 from jerkfree.networks.classes import non_constant, p_classes
 from jerkfree.networks.expression import evaluate, full_mask
-from jerkfree.networks.factor import factor, literal_count, minimum_sop, prime_implicants, series_depth
+from jerkfree.networks.factor import factor, factored, literal_count, minimum_sop, prime_implicants, series_depth
 from jerkfree.networks.spice import subckt, width_text
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -296,3 +296,40 @@ def test_command_line_refusals(argv, caplog, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert main(argv) == 1
     assert "error:" in caplog.text
+
+
+# -----------------------------------------------------------------------------
+# Count limits
+# -----------------------------------------------------------------------------
+
+PARITY6 = sum(1 << row for row in range(64) if bin(row).count("1") % 2)
+
+
+def test_factoring_just_inside_and_past_its_limit():
+    expression = parse(MAJORITY)
+    cubes = minimum_sop(expression.table, 3)
+    finished = [factored(cubes, expression.inputs, limit)[1] for limit in range(1, 20)]
+    first = finished.index(True)
+    assert first > 0 and all(finished[first:])
+    tree, _ = factored(cubes, expression.inputs, first)
+    assert str(tree) == "a*(b+c)+b*c"
+    quick, exact = factored(cubes, expression.inputs, first - 1)
+    assert not exact
+    assert evaluate(quick, expression.inputs) == expression.table
+
+
+def test_six_input_parity_is_cut_and_still_correct():
+    network = generate(sop_expression(PARITY6, tuple("abcdef")), "FAC", "parity6")
+    assert not network.exact
+    assert check(network).passed
+
+
+def test_cover_search_past_its_limit(monkeypatch):
+    from jerkfree.networks import factor as factoring
+
+    # four-input parity: every minterm is its own prime, so the search is a chain of 1 + 8 nodes
+    monkeypatch.setattr(factoring, "COVER_LIMIT", 9)
+    assert len(factoring.minimum_sop.__wrapped__(0x6996, 4)) == 8
+    monkeypatch.setattr(factoring, "COVER_LIMIT", 8)
+    with pytest.raises(NetworkError, match="not found within 8 search nodes"):
+        factoring.minimum_sop.__wrapped__(0x6996, 4)

@@ -5,6 +5,10 @@
 from functools import lru_cache
 
 from .expression import And, Literal, Or, full_mask, variable_mask
+from .network import NetworkError
+
+COVER_LIMIT  = 1_000_000   # branch-and-bound nodes of one minimum cover
+FACTOR_LIMIT = 2_000       # sub-expressions of one least-literal factoring
 
 # A cube is an int over 2n literal bits: bit 2v is input v, bit 2v + 1 its complement.
 
@@ -72,8 +76,13 @@ def minimum_sop(table, count):
     primes.sort(key=lambda item: (-bin(item[1]).count("1"), bin(item[0]).count("1"), item[0]))
     literals = {cube: bin(cube).count("1") for cube, _ in primes}
     best = [None, (len(primes) + 1, 0)]
+    nodes = [0]
 
     def search(uncovered, chosen, products, literal_count):
+        nodes[0] += 1
+        if nodes[0] > COVER_LIMIT:
+            raise NetworkError(f"the minimum cover of {table:#x} over {count} inputs was not found within "
+                               f"{COVER_LIMIT:,} search nodes")
         if (products, literal_count) >= tuple(best[1]):
             return
         if uncovered == 0:
@@ -82,14 +91,14 @@ def minimum_sop(table, count):
         if products + 1 > best[1][0]:
             return
         # branch on the uncovered minterm with the fewest primes over it
-        pick, options = None, None
+        options = None
         remaining = uncovered
         while remaining:
             bit = remaining & -remaining
             remaining ^= bit
             over = [item for item in primes if item[1] & bit]
             if options is None or len(over) < len(options):
-                pick, options = bit, over
+                options = over
                 if len(over) == 1:
                     break
         for cube, minterms in options:
@@ -158,44 +167,65 @@ def _kernels(cubes, start=0, found=None):
     return found
 
 
-@lru_cache(maxsize=None)
-def _factor(cubes):
-    """Least literals, then least series depth, over every kernel and literal divisor."""
-    if len(cubes) == 1:
-        (cube,) = cubes
-        return ("and", tuple(("lit", bit) for bit in _bits(cube)))
-    common = _common(cubes)
-    if common:
-        rest = _factor(frozenset(cube & ~common for cube in cubes))
-        return ("and", tuple(("lit", bit) for bit in _bits(common)) + (rest,))
+class _Exhausted(Exception):
+    pass
 
-    candidates = []
-    counts = {}
-    for cube in cubes:
-        for bit in _bits(cube):
-            counts[bit] = counts.get(bit, 0) + 1
-    for bit in sorted(counts):
-        if counts[bit] > 1:
-            candidates.append(frozenset([1 << bit]))
-    for kernel in _kernels(cubes):
-        if kernel != cubes and kernel not in candidates:
-            candidates.append(kernel)
 
-    best = ("or", tuple(_factor(frozenset([cube])) for cube in sorted(cubes, key=_cube_key)))
-    best_key = _score(best)
-    for divisor in candidates:
-        quotient, remainder = _divide(cubes, divisor)
-        if not quotient:
-            continue
-        left, right = _factor(quotient), _factor(divisor)
-        # literals nearest the output, compound factors towards the rail
-        pair = (left, right) if _is_literal(left) or not _is_literal(right) else (right, left)
-        term = ("and", pair)
-        tree = ("or", (term, _factor(remainder))) if remainder else term
-        key = _score(tree)
-        if key < best_key:
-            best, best_key = tree, key
-    return best
+class _Factoring:
+    """Least literals, then least series depth, over every kernel and literal divisor.
+
+    With a limit the memo lives for one call only, so the limit cuts the same inputs whatever ran
+    before.
+    """
+
+    def __init__(self, limit=None):
+        self.limit = limit
+        self.memo = {}
+
+    def __call__(self, cubes):
+        node = self.memo.get(cubes)
+        if node is None:
+            if self.limit is not None and len(self.memo) >= self.limit:
+                raise _Exhausted
+            self.memo[cubes] = node = self.best(cubes)
+        return node
+
+    def best(self, cubes):
+        if len(cubes) == 1:
+            (cube,) = cubes
+            return ("and", tuple(("lit", bit) for bit in _bits(cube)))
+        common = _common(cubes)
+        if common:
+            rest = self(frozenset(cube & ~common for cube in cubes))
+            return ("and", tuple(("lit", bit) for bit in _bits(common)) + (rest,))
+
+        candidates = []
+        counts = {}
+        for cube in cubes:
+            for bit in _bits(cube):
+                counts[bit] = counts.get(bit, 0) + 1
+        for bit in sorted(counts):
+            if counts[bit] > 1:
+                candidates.append(frozenset([1 << bit]))
+        for kernel in _kernels(cubes):
+            if kernel != cubes and kernel not in candidates:
+                candidates.append(kernel)
+
+        best = ("or", tuple(self(frozenset([cube])) for cube in sorted(cubes, key=_cube_key)))
+        best_key = _score(best)
+        for divisor in candidates:
+            quotient, remainder = _divide(cubes, divisor)
+            if not quotient:
+                continue
+            left, right = self(quotient), self(divisor)
+            # literals nearest the output, compound factors towards the rail
+            pair = (left, right) if _is_literal(left) or not _is_literal(right) else (right, left)
+            term = ("and", pair)
+            tree = ("or", (term, self(remainder))) if remainder else term
+            key = _score(tree)
+            if key < best_key:
+                best, best_key = tree, key
+        return best
 
 
 def _bits(cube):
@@ -232,11 +262,52 @@ def _text(node):
     return f"({joined})"
 
 
-def factor(cubes, inputs):
-    """Factored form of a sum of products, as an expression tree over `inputs`."""
+def _quick_factor(cubes):
+    """Literal by literal: the literal in the most products is taken out first."""
+    if len(cubes) == 1:
+        (cube,) = cubes
+        return ("and", tuple(("lit", bit) for bit in _bits(cube)))
+    counts = {}
+    for cube in cubes:
+        for bit in _bits(cube):
+            counts[bit] = counts.get(bit, 0) + 1
+    bit = min(counts, key=lambda item: (-counts[item], item))
+    if counts[bit] < 2:
+        return ("or", tuple(_quick_factor(frozenset([cube])) for cube in sorted(cubes, key=_cube_key)))
+    literal = 1 << bit
+    quotient = frozenset(cube & ~literal for cube in cubes if cube & literal)
+    remainder = frozenset(cube for cube in cubes if not cube & literal)
+    inner = _quick_factor(quotient) if all(quotient) else ("lit", bit)
+    term = ("and", (("lit", bit), inner)) if all(quotient) else inner
+    return ("or", (term, _quick_factor(remainder))) if remainder else term
+
+
+# Up to four inputs the search runs to the end with one shared memo. Over every 4-input P-class and
+# its complement the largest search visited 251 sub-expressions.
+_SMALL = _Factoring()
+
+
+def factored(cubes, inputs, limit=None):
+    """Factored form of a sum of products over `inputs`, and whether the least-literal search finished.
+
+    By default the search is unlimited up to four inputs and stops after FACTOR_LIMIT sub-expressions
+    above that (six-input parity would take hours). A cut search is replaced by factoring literal by
+    literal.
+    """
     if not cubes:
         raise ValueError("no product to factor")
-    return _build(_factor(frozenset(cubes)), inputs)
+    cubes = frozenset(cubes)
+    width = max(cube.bit_length() for cube in cubes)
+    if limit is None and width <= 8:
+        return _build(_SMALL(cubes), inputs), True
+    try:
+        return _build(_Factoring(limit or FACTOR_LIMIT)(cubes), inputs), True
+    except _Exhausted:
+        return _build(_quick_factor(cubes), inputs), False
+
+
+def factor(cubes, inputs):
+    return factored(cubes, inputs)[0]
 
 
 def _build(node, inputs):

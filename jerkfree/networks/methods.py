@@ -4,7 +4,7 @@
 
 from .bdd import ONE, ZERO, least_stacks
 from .expression import And, Expression, Literal, Not, Or, full_mask, negation_normal
-from .factor import factor, minimum_sop, series_depth, sop_tree
+from .factor import factored, minimum_sop, series_depth, sop_tree
 from .network import NMOS_WIDTH, OUTPUT, PMOS_WIDTH, Device, Network, NetworkError
 
 METHODS = ("FAC", "FAC-PD", "BDD")
@@ -71,9 +71,11 @@ def _ordered(inputs, names):
 def fac(expression, name, widths=(NMOS_WIDTH, PMOS_WIDTH)):
     """Pull-down on the factored minimum SOP of f, pull-up on that of !f, each on its own."""
     count, inputs = expression.width, expression.inputs
-    on = minimum_sop(expression.table, count)
-    off = minimum_sop(full_mask(count) & ~expression.table, count)
-    return _from_trees(name, "FAC", expression, factor(on, inputs), factor(off, inputs), widths)
+    (down, down_exact), (up, up_exact) = (factored(minimum_sop(table, count), inputs)
+                                          for table in (expression.table, full_mask(count) & ~expression.table))
+    network = _from_trees(name, "FAC", expression, down, up, widths)
+    network.exact = down_exact and up_exact
+    return network
 
 
 def fac_pd(expression, name, widths=(NMOS_WIDTH, PMOS_WIDTH)):

@@ -41,6 +41,7 @@ class Network:
     pulldown_depth: int = 0
     pullup_depth: int = 0
     widths: tuple = (NMOS_WIDTH, PMOS_WIDTH)
+    exact: bool = True             # FAC only: the least-literal factoring finished
 
     @staticmethod
     def complement_net(name):

@@ -22,7 +22,7 @@ INPUTS = ("a", "b", "c", "d")
 STUDY_CLASSES = 3982
 TAGS = {"FAC": "fac", "FAC-PD": "facpd", "BDD": "bdd"}
 COLUMNS = ["class", "function", "expression", "method", "transistors", "without_inverters", "inverters",
-           "pullup_depth", "pulldown_depth", "columns", "breaks", "breaks_proved", "evaluator"]
+           "pullup_depth", "pulldown_depth", "factoring_exact", "columns", "breaks", "breaks_proved", "evaluator"]
 
 
 @dataclass
@@ -125,7 +125,8 @@ def write_summary(rows, path):
             network, order = row.network, row.order
             writer.writerow([row.index, f"{row.table:04x}", row.expression, row.method, network.transistors,
                              network.core_transistors, len(network.inverted), network.pullup_depth,
-                             network.pulldown_depth, len(order.columns), order.breaks, int(order.optimal),
+                             network.pulldown_depth, int(network.exact), len(order.columns), order.breaks,
+                             int(order.optimal),
                              "; ".join(row.misses) if row.misses else "pass"])
 
 
@@ -146,6 +147,7 @@ def means(rows):
             "pull-down stack": sum(row.network.pulldown_depth for row in chosen) / count,
             "breaks": sum(row.order.breaks for row in chosen) / count,
             "not proved": sum(not row.order.optimal for row in chosen),
+            "factoring cut": sum(not row.network.exact for row in chosen),
             "misses": sum(bool(row.misses) for row in chosen),
         }
     return table
@@ -175,6 +177,9 @@ def report(rows, study, classes_found, constant_classes):
                      f"{normal['transistors']:11.3f} {study[('1.1', 'transistors')][method]:10.3f} "
                      f"{normal['pull-up stack']:14.3f} {study[('1.1', 'pull-up stack')][method]:10.3f} "
                      f"{normal['pull-down stack']:16.3f} {study[('1.1', 'pull-down stack')][method]:10.3f}")
+
+    cut = sum(values["factoring cut"] for values in table.values())
+    lines += ["", f"Factorings cut by the count limit, so not shown to have the fewest literals: {cut}"]
 
     missed = [row for row in rows if row.misses]
     lines += ["", f"Evaluator misses: {len(missed)}"]
