@@ -77,8 +77,8 @@ non-constant classes match the 3,982 of the study. ``make networks`` generates e
 method, writes the netlists under build/networks, reads them back into the evaluator and writes
 build/networks/summary.csv.
 
-The means per gate below come from bench/networks.py at commit 2f94948 on 2026-12-19, whose
-summary.csv holds the same figures as ``make networks``.
+The means per gate below come from bench/networks.py at commit 27f091b on 2026-12-20, whose
+summary.csv holds the same figures as ``make networks``. No FAC factoring was cut by its limit.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,9 @@ generator is not run here, so the cause of the difference in the BDD figure is n
 ===========
 
 The whole survey must generate and evaluate all 3 x 3,982 networks in under 60 s on one core.
-``make bench-networks`` runs bench/networks.py under ``taskset -c 0``. At commit 2f94948 on
-2026-12-19, on one core of an Intel Xeon at 2.00 GHz with Python 3.11.7, it took 48.2 s in total:
-0.3 s for the classes, 41.2 s for generation with the column search, and 6.6 s to write the netlists
-and evaluate them. The figure is a benchmark, and no test is timed.
+``make bench-networks`` runs bench/networks.py under ``taskset -c 0``. At commit 27f091b on
+2026-12-20, on one core of an Intel Xeon at 2.00 GHz with Python 3.11.7, it took 51.9 s in total:
+0.2 s for the classes, 42.7 s for generation with the column search, and 8.8 s to write the netlists
+and evaluate them. Two earlier runs of the same survey on this machine took 48.2 s and 52.5 s, so the
+margin to 60 s is small. Most of the generation time is the column search. The figure is a benchmark,
+and no test is timed.
