@@ -139,6 +139,6 @@ The whole survey must generate and evaluate all 3 x 3,982 networks in under 60 s
 ``make bench-networks`` runs bench/networks.py under ``taskset -c 0``. At commit 27f091b on
 2026-12-20, on one core of an Intel Xeon at 2.00 GHz with Python 3.11.7, it took 51.9 s in total:
 0.2 s for the classes, 42.7 s for generation with the column search, and 8.8 s to write the netlists
-and evaluate them. Two earlier runs of the same survey on this machine took 48.2 s and 52.5 s, so the
-margin to 60 s is small. Most of the generation time is the column search. The figure is a benchmark,
+and evaluate them. Earlier one-core runs on the same machine took 48.2 s at commit 2f94948 and 52.5 s
+on the code between the two commits, so the margin to 60 s is small. Most of the generation time is the column search. The figure is a benchmark,
 and no test is timed.
