@@ -15,9 +15,8 @@ METHODS = ("FAC", "FAC-PD", "BDD")
 # -----------------------------------------------------------------------------
 
 class _Builder:
-    def __init__(self, kind, rail, width, prefix):
+    def __init__(self, kind, width, prefix):
         self.kind = kind
-        self.rail = rail
         self.width = width
         self.prefix = prefix
         self.devices = []
@@ -51,9 +50,9 @@ class _Builder:
 
 def _from_trees(name, method, expression, pulldown, pullup, widths):
     nmos, pmos = widths
-    down = _Builder("nmos", "VSS", nmos, "pd")
+    down = _Builder("nmos", nmos, "pd")
     down.tree(pulldown, OUTPUT, "VSS")
-    up = _Builder("pmos", "VDD", pmos, "pu")
+    up = _Builder("pmos", pmos, "pu")
     up.tree(pullup, OUTPUT, "VDD")
     return Network(name, method, expression.inputs, expression.table, down.devices, up.devices,
                    _ordered(expression.inputs, down.inverted | up.inverted),
@@ -94,7 +93,7 @@ def bdd(expression, name, widths=(NMOS_WIDTH, PMOS_WIDTH), orders=None):
     for kind, terminal, rail, width, prefix in (("nmos", ONE, "VSS", nmos, "pd"),
                                                  ("pmos", ZERO, "VDD", pmos, "pu")):
         diagram = diagrams[terminal]
-        builder = _Builder(kind, rail, width, prefix)
+        builder = _Builder(kind, width, prefix)
         nets = {diagram.root: OUTPUT, terminal: rail}
         for node, child, variable, level in diagram.edges(terminal):
             for number in (node, child):
