@@ -106,10 +106,6 @@ def evaluate(node, inputs):
     return walk(node)
 
 
-def vector_name(vector, inputs):
-    return " ".join(f"{name}={(vector >> index) & 1}" for index, name in enumerate(inputs))
-
-
 # -----------------------------------------------------------------------------
 # Parser
 # -----------------------------------------------------------------------------
