@@ -6,12 +6,13 @@ VENV    := .venv
 PYTHON  ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-CELLS   := je_maji3_fac_1 je_maji3_facpd_1 je_maji3_bdd_1 je_maj3_1 je_voterr_1
+COMBINATIONAL := je_maji3_fac_1 je_maji3_facpd_1 je_maji3_bdd_1 je_maj3_1 je_voterr_1
+CELLS   := $(COMBINATIONAL) je_dfrtmr_1
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := build/lef/jerkfree.lef
 SOURCES := $(wildcard jerkfree/*.py jerkfree/layout/*.py jerkfree/networks/*.py)
 
-.PHONY: all install layout lef views networks bench-networks truth test unit layout-stack-trial clean
+.PHONY: all install layout lef views networks bench-networks truth spacing test unit layout-stack-trial clean
 
 all: install layout lef
 
@@ -61,9 +62,17 @@ bench-networks: install
 # Truth tables of the laid-out networks
 # -----------------------------------------------------------------------------
 
+# stage by stage, so only for cells whose stages compose without feedback
 truth: layout
-	$(SIGNOFF) extract signoff/jerkfree.toml $(CELLS)
-	$(PYTHON) -m jerkfree.truth --out build/truth $(CELLS)
+	$(SIGNOFF) extract signoff/jerkfree.toml $(COMBINATIONAL)
+	$(PYTHON) -m jerkfree.truth --out build/truth $(COMBINATIONAL)
+
+# -----------------------------------------------------------------------------
+# Storage-node spacing of the voting flip-flop
+# -----------------------------------------------------------------------------
+
+spacing: build/gds/je_dfrtmr_1.gds
+	$(PYTHON) -m jerkfree.study.spacing --gds build/gds/je_dfrtmr_1.gds --out build/study/storage_spacing.csv
 
 # PDKMaster stack trial, never run by CI
 layout-stack-trial:

@@ -16,10 +16,11 @@ in its status.
 ===============================
 
 The findings of the design review of the architecture are listed below with the test or run that
-covers each one. So far the rule table, the layout generator with its Metal1 router, je_maji3_fac_1,
-je_maji3_facpd_1, je_maj3_1, je_voterr_1 with its flag testbench, the LEF writer, the network generator
+covers each one. So far the rule table, the layout generator with its Metal1 and Metal2 router,
+je_maji3_fac_1, je_maji3_facpd_1, je_maji3_bdd_1, je_maj3_1, je_voterr_1 with its flag testbench,
+je_dfrtmr_1 with its upset testbench and storage-spacing study, the LEF writer, the network generator
 with its switch-level evaluator, the truth-table step, the sign-off configuration and the faults
-maj3_inner_cut and voter_half_pd_w exist.
+maj3_inner_cut, voter_half_pd_w, voterr_parity_flag and dfrtmr_swap_pins exist.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +201,10 @@ concern is built yet, so each row gives the rule that part must follow and the e
      - high
      - A binding testbench flips each copy in turn at both stored values. Q must stay correct, and in
        je_dftmrv_1 the flipped copy must be restored at the next clock edge with DE = 0.
-     - je_dftmrv_1 step and the critical-charge step.
-     - Not built yet. Open as ``open:cell:je_dftmrv_1`` and ``open:study:critical-charge``.
+     - For je_dfrtmr_1 the testbench dfrtmr_upset (rows upset_applied and upset_masked), which strikes
+       each copy's output latch at both stored values on the extracted netlist. je_dftmrv_1 step and
+       the critical-charge step for the rest.
+     - In place for je_dfrtmr_1. Open as ``open:cell:je_dftmrv_1`` and ``open:study:critical-charge``.
    * - R2-2
      - In Liberty the filters are plain buffers (Y = A), so buffer removal or timing repair in a user's
        flow can remove or resize them, or insert them as buffers. je_dfrtmr_1 looks like a plain reset
@@ -227,7 +230,7 @@ concern is built yet, so each row gives the rule that part must follow and the e
      - Removal gets its own pass rule. With D = 1, Q and all three copies must stay at 0 through the
        clock edge and the rest of the cycle, with no glitch above a stated level.
      - Sequential characterisation of je_dfrtmr_1.
-     - Not built yet. Open as ``open:review:DR-6``, ``open:cell:je_dfrtmr_1`` and ``jerkfree:arcs``.
+     - Not built yet. Open as ``open:review:DR-6`` and ``jerkfree:arcs``.
    * - R2-5
      - The CI budget leaves out separate rise and fall setup and hold tables (6, 12 and 18 searches a
        grid point for je_dfrtmr_1, je_dftmrv_1 and je_sdfrtmr_1, about 21 core-minutes more a corner)

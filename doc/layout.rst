@@ -94,11 +94,71 @@ does not depend on the machine. A network that no attempt completes is an error 
 that still clashes, and no layout is written.
 
 
-4. Results
+4. Metal2 and cells in parts
+============================
+
+A cell whose layout source asks for Metal2 is routed on Metal1 and on seven horizontal Metal2 tracks,
+joined by Via1. The tracks are a Metal2 pitch (0.42 um) apart, from the lowest Via1 whose Metal1 pad
+keeps the wide spacing M1.e to the VSS rail (y = 0.55 um) to the highest that keeps it to the VDD rail
+(y = 3.07 um). A Via1 gets a Metal1 pad of 0.29 um by 0.21 um and a Metal2 pad of 0.29 um by 0.20 um,
+which meet V1.c, V1.c1, M2.c and M2.c1 with their endcaps left and right. Metal2 pieces under 0.144 um2
+(M2.d) are lengthened like Metal1 ones. A block router reaches a pin by a vertical Metal2 track, so
+every pin keeps a strip from its pad to the top or the bottom cell edge free of the cell's own Metal2.
+The LEF states every Metal2 shape as an obstruction.
+
+A trunk gives one net a Metal2 track of its own across the whole cell. The net reaches it by Via1
+wherever its routes need, and the trunk is drawn from its first Via1 to its last. A cell that lacks the
+net keeps the track free all the same. Cells routed with the same trunks can then be abutted, and one
+Metal2 wire from the first Via1 in any of them to the last joins them. ``jerkfree.layout.assembly``
+does this, so a cell too large to route at once is routed in parts.
+
+je_dfrtmr_1 is routed in three parts: the first copy with the pins D, CLK and RESET_B, the second copy
+with the voter and the pin Q, and the third copy. Its trunks are listed below. The slave node of the
+second copy stays inside its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 40
+
+   * - net
+     - track
+     - y (um)
+     - joins
+   * - D
+     - 1
+     - 0.97
+     - the three copies
+   * - s3
+     - 2
+     - 1.39
+     - third copy to the voter
+   * - RESET_B
+     - 3
+     - 1.81
+     - the three copies
+   * - s1
+     - 4
+     - 2.23
+     - first copy to the voter
+   * - CLK
+     - 5
+     - 2.65
+     - the three copies
+
+Each part is searched like a combinational cell, and its layout source names the extra pitch, the net
+order seed and the history cost that routed it. With five of the seven tracks taken by trunks, a search
+run outside the build over two stage orders, four net order seeds and two history costs routed only the
+third copy at 0.085 um extra pitch (34 sites), and nothing at 0 um. The other two parts route at
+0.17 um (39 and 52 sites), which makes the cell 125 sites against the 94 of its kit composite. The
+area goal is not met and stays open in ``signoff/pending``.
+
+
+5. Results
 ==========
 
-The cells below were laid out by ``python -m jerkfree.layout`` in the run of ``make`` recorded in the
-closing of the third step. The kit composite is the same function built from sg13g2_stdcell cells.
+The cells below were laid out by ``python -m jerkfree.layout`` in the run of ``make`` on 2026-12-20
+at the commit that adds je_dfrtmr_1. The kit composite is the same function built from sg13g2_stdcell
+cells.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +200,12 @@ closing of the third step. The kit composite is the same function built from sg1
      - 54.432
      - 33
      - stages side by side, 0.17 um extra pitch, five widenings on four slots
+   * - je_dfrtmr_1
+     - NAND latches, inverters, FAC voter
+     - 125
+     - 226.800
+     - 94
+     - three parts with Metal2 trunks at 0.17, 0.17 and 0.085 um extra pitch
 
 je_maj3_1 was 9 sites with the hand placement that it replaces. In the Euler order of je_maji3_bdd_1 the
 routes of the inverted inputs A_n and B_n cross the bridge nodes of the network, and no attempt of the

@@ -11,6 +11,11 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 DRC_VALUES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
+# Rules that the deck writes as literals and the values file leaves out, by the deck's name
+LITERAL_RULES = {
+    "M2_c1": 0.05,      # Metal2 endcap enclosure of Via1, sg13g2_maximal.drc
+}
+
 
 class RuleError(Exception):
     pass
@@ -141,7 +146,7 @@ class DesignRules:
 
     def __getitem__(self, name):
         try:
-            value = self.values[name]
+            value = self.values[name] if name in self.values else LITERAL_RULES[name]
         except KeyError:
             raise RuleError(f"rule {name} is not in {self.source}") from None
         if not isinstance(value, (int, float)):

@@ -13,7 +13,7 @@ from jerkfree.layout.__main__ import build
 from jerkfree.rules import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["je_maji3_fac_1", "je_maji3_facpd_1", "je_maji3_bdd_1", "je_maj3_1", "je_voterr_1"]
+CELLS = ["je_maji3_fac_1", "je_maji3_facpd_1", "je_maji3_bdd_1", "je_maj3_1", "je_voterr_1", "je_dfrtmr_1"]
 
 
 def boxes(cell, name):

@@ -77,6 +77,27 @@ def test_small_cell(tmp_path):
     assert y_port.merged().area() == db.Region([um_box(lef_small.Y_BAR), um_box(lef_small.Y_FOOT)]).merged().area()
 
 
+def test_metal2_obstruction(tmp_path):
+    gds = lef_small.build(tmp_path, upper=True)
+    out = tmp_path / "small.lef"
+    write_lef([gds], out)
+    text = out.read_text()
+    obstruction = text.split("  OBS")[1].split("  END")[0]
+    assert "LAYER Metal1" in obstruction and "LAYER Metal2" in obstruction
+    upper = [tuple(float(word) for word in line.split()[1:5])
+             for line in obstruction.split("LAYER Metal2")[1].splitlines() if "RECT" in line]
+
+    # the two boxes merge into one L, written as two rectangles that cover it exactly
+    drawn = db.Region()
+    for box in lef_small.UPPER:
+        drawn.insert(um_box(box))
+    written = db.Region()
+    for rect in upper:
+        written.insert(um_box(rect))
+    assert (drawn.merged() ^ written.merged()).is_empty()
+    assert len(upper) == 2
+
+
 def test_rebuild_is_identical(tmp_path):
     gds = lef_small.build(tmp_path)
     write_lef([gds], tmp_path / "first.lef")

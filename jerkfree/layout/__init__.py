@@ -5,6 +5,6 @@
 from .generator import LayoutError, RowCell, Slot, Gate, Break, PIN_PROPERTY
 from .router import RouteError
 from .stages import Stage
-from .network_cell import Effort, network_cell
+from .network_cell import Effort, device_cell, network_cell
 
-__all__ = ["LayoutError", "RouteError", "RowCell", "Slot", "Gate", "Break", "PIN_PROPERTY", "Stage", "Effort", "network_cell"]
+__all__ = ["LayoutError", "RouteError", "RowCell", "Slot", "Gate", "Break", "PIN_PROPERTY", "Stage", "Effort", "device_cell", "network_cell"]

@@ -4,12 +4,14 @@
 
 import argparse
 import importlib.util
+import json
 import logging
 import sys
 import time
 from pathlib import Path
 
 from . import LayoutError
+from .generator import DBU
 from ..rules import RuleError
 
 log = logging.getLogger("jerkfree.layout")
@@ -33,9 +35,25 @@ def build(cell_names, cells_dir, out_dir):
         if cell.name != name:
             raise LayoutError(f"{recipe} builds {cell.name}, not {name}")
         cell.write(out_dir / f"{name}.gds")
+        write_probes(cell, out_dir / f"{name}.nets.json")
         placement = getattr(cell, "placement", None)
-        found = f"  {placement[0]}, spread {placement[1]} um, {len(placement[2])} slots widened" if placement else ""
+        found = ""
+        if placement and placement[0] == "parts":
+            found = f"  parts {placement[1]}"
+        elif placement:
+            found = f"  {placement[0]}, spread {placement[1]} um, {len(placement[2])} slots widened"
         log.info("%-18s %5.2f s  %2d sites%s", name, time.perf_counter() - start, cell.sites, found)
+
+
+def write_probes(cell, path):
+    """One point on the Metal1 of each routed net, for tools that look nets up in the GDS."""
+    probes = {}
+    for net, shapes in sorted(getattr(cell, "wires", {}).items()):
+        # a layout source may take Metal1 out after routing, which leaves its shapes invalid
+        boxes = [shape.box for shape in shapes if getattr(shape, "is_valid", lambda: True)()]
+        if boxes:
+            probes[net] = [round(boxes[0].center().x * DBU, 4), round(boxes[0].center().y * DBU, 4)]
+    path.write_text(json.dumps({"cell": cell.name, "unit": "um", "layer": "Metal1", "nets": probes}, indent=1) + "\n")
 
 
 def main(argv=None):

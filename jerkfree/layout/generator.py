@@ -354,7 +354,8 @@ class RowCell:
     def width(self):
         """Smallest whole number of sites that holds everything drawn so far, with half spacings."""
         rule = self.rules
-        spacing = {"Activ": rule["Act_b"], "GatPoly": rule["Gat_b"], "Metal1": rule["M1_b"], "Cont": rule["Cnt_b"]}
+        spacing = {"Activ": rule["Act_b"], "GatPoly": rule["Gat_b"], "Metal1": rule["M1_b"], "Cont": rule["Cnt_b"],
+                   "Metal2": rule["Mn_b"], "Via1": rule["V1_b"]}
         right = 0.0
         for layer, space in spacing.items():
             region = db.Region(self.cell.begin_shapes_rec(self.layers[layer]))

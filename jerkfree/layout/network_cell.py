@@ -11,7 +11,7 @@ import random
 from ..networks.euler import Column, Order, OrderError, order_columns, strip_breaks
 from ..networks.network import SUPPLIES
 from .generator import DBU, Break, Gate, LayoutError, RowCell, Slot, _um
-from .router import Candidate, Grid, Net, Router, Shape, Spacing, Terminal
+from .router import HISTORY, KEEPOUT, Candidate, Grid, Net, Router, Shape, Spacing, Terminal, Upper
 from .stages import cell_devices, cell_inputs, stage_devices
 
 ORIGIN = 0.26                       # first slot x, um; pSD.c needs 0.26
@@ -200,8 +200,10 @@ def _mark_contacts(items, devices, pins):
 # -----------------------------------------------------------------------------
 
 class _Problem:
-    def __init__(self, cell, devices, pins):
+    def __init__(self, cell, devices, pins, metal2=False, trunks=None):
         self.cell = cell
+        self.metal2 = metal2
+        self.trunks = dict(trunks or {})
         self.rules = cell.rules
         self.template = cell.template
         self.devices = devices
@@ -240,8 +242,23 @@ class _Problem:
             while y <= last - pitch + 1e-6:
                 rows.append(y)
                 y += pitch
-        rows = sorted({_snap(row) for row in rows})
-        return [0.0] + rows + [template.height]
+        # a Metal1 row within 0.05 um of a Metal2 track moves onto the track
+        tracks = self.tracks()
+        rows = {_snap(row) for row in rows if all(abs(row - track) > 0.05 for track in tracks)}
+        return [0.0] + sorted(rows | set(tracks)) + [template.height]
+
+    def tracks(self):
+        """Metal2 tracks a Metal2 pitch apart, from the lowest Via1 whose Metal1 pad keeps the wide
+        spacing to the VSS rail to the highest that keeps it to the VDD rail."""
+        if not self.metal2:
+            return []
+        rule, template = self.rules, self.template
+        pad = _snap(rule["V1_a"] / 2 + rule["V1_c"] + 0.0049)
+        low = template.vss_rail[1] + rule["M1_e"] + pad
+        high = template.vdd_rail[0] - rule["M1_e"] - pad
+        pitch = rule["Mn_a"] + rule["Mn_b"] + 0.01
+        count = int((high - low) / pitch + 1e-6)
+        return [_snap(low + index * pitch) for index in range(count + 1)]
 
     def columns(self, right):
         xs = {_snap(x) for x in self.cell.x.values()}
@@ -260,6 +277,16 @@ class _Problem:
             if not merged or x - merged[-1] > 0.02:
                 merged.append(x)
         return merged
+
+    def upper(self, rows):
+        """Metal2 along the given rows, with Via1 pads that meet the enclosure rules."""
+        if not self.metal2:
+            return None
+        rule = self.rules
+        cut = rule["V1_a"] / 2
+        return Upper(rows=frozenset(rows), half=rule["Mn_a"] / 2, cut=cut,
+                     metal1=(_snap(cut + rule["V1_c1"]), _snap(cut + rule["V1_c"] + 0.0049)),
+                     metal2=(_snap(cut + rule["M2_c1"]), _snap(cut + rule["Mn_c"] + 0.0024)))
 
     # -------------------------------------------------------------------------
     # Terminals
@@ -414,7 +441,15 @@ class _Problem:
             for row in rows:
                 y = ys[row]
                 box = (x - landing, y - landing, x + landing, y + landing)
-                candidates.append(Candidate((column, row), (Shape("Metal1", box, None),), "pin"))
+                if not self.metal2:
+                    candidates.append(Candidate((column, row), (Shape("Metal1", box, None),), "pin"))
+                    continue
+                # a block router reaches the pin by Metal2 from above or below, so the Via1 pad it
+                # drops and the way to the cell edge stay clear of the cell's own Metal2
+                room = self.rules["V1_a"] / 2 + self.rules["M2_c1"]
+                for low, high in ((y - room, self.template.height + room), (-room, y + room)):
+                    shapes = (Shape("Metal1", box, None), Shape(KEEPOUT, (x - room, low, x + room, high), None))
+                    candidates.append(Candidate((column, row), shapes, "pin"))
         return candidates
 
     # -------------------------------------------------------------------------
@@ -429,7 +464,19 @@ class _Problem:
         column_of = lambda x: position[min(xs, key=lambda value: abs(value - x))]
         signal_rows = [row for row in range(1, len(ys) - 1)]
         rails = {0: "VSS", len(ys) - 1: "VDD"}
-        grid = Grid(xs, ys, self.half, rails)
+        tracks = self.tracks()
+        self.trunk_rows = {}
+        for net, track in self.trunks.items():
+            if not 0 <= track < len(tracks):
+                raise LayoutError(f"{self.cell.name}: trunk of {net} is on Metal2 track {track}, "
+                                  f"but the row holds tracks 0 to {len(tracks) - 1}")
+            row = ys.index(tracks[track])
+            if row + len(ys) in rails:
+                raise LayoutError(f"{self.cell.name}: trunks of {rails[row + len(ys)]} and {net} share track {track}")
+            rails[row + len(ys)] = net
+            self.trunk_rows[net] = row
+        grid = Grid(xs, ys, self.half, rails, self.upper([ys.index(y) for y in tracks]))
+        self.ys, self.xs = ys, xs
 
         terminals = {}
         for index, gate in enumerate(gates):
@@ -478,6 +525,8 @@ class _Problem:
                                                  candidate.kind)
                                        for candidate in terminal.candidates]
             rail = {"VSS": 0, "VDD": len(ys) - 1}.get(name)
+            if name in self.trunk_rows:
+                rail = self.trunk_rows[name] + len(ys)
             if len(found) < 2 and rail is None:
                 continue
             nets.append(Net(name, found, rail))
@@ -490,6 +539,10 @@ class _Problem:
         for net, rail in (("VSS", template.vss_rail), ("VDD", template.vdd_rail)):
             shapes.append(Shape("Metal1", (-1.0, rail[0], right + 1.0, rail[1]), net))
         shapes += self.poly
+        half = self.rules["Mn_a"] / 2
+        for net, row in self.trunk_rows.items():
+            y = self.ys[row]
+            shapes.append(Shape("Metal2", (-1.0, y - half, right + 1.0, y + half), net))
         by_x = {round(gate.x, 4): gate.net for gate in gates}
         for drawn in self.cell.cell.shapes(self.cell.layers["GatPoly"]).each():
             b = drawn.bbox()
@@ -499,10 +552,28 @@ class _Problem:
         return shapes
 
 
-def _order(nets):
+def _trunks(problem, routed):
+    """Each trunk is drawn from its first Via1 to its last."""
+    half, pad = problem.rules["Mn_a"] / 2, problem.rules["V1_a"] / 2 + problem.rules["M2_c1"]
+    for net, row in problem.trunk_rows.items():
+        if net not in routed.shapes:
+            continue                # a track kept free for a net of the next part of the cell
+        y = problem.ys[row]
+        vias = [(shape.box[0] + shape.box[2]) / 2 for shape in routed.shapes.get(net, [])
+                if shape.layer == "Via1" and abs((shape.box[1] + shape.box[3]) / 2 - y) < 1e-6]
+        if not vias:
+            raise LayoutError(f"{problem.cell.name}: trunk of {net} has no Via1, so it joins nothing")
+        routed.trunks[net] = (_snap(min(vias) - pad), y - half, _snap(max(vias) + pad), y + half)
+        routed.shapes[net].append(Shape("Metal2", routed.trunks[net], net))
+
+
+def _order(nets, seed=0):
+    """Supplies first, then the nets with most terminals. A seed other than 0 shuffles the rest."""
     supplies = [net.name for net in nets if net.name in SUPPLIES]
     others = sorted((net for net in nets if net.name not in SUPPLIES),
                     key=lambda net: (-len(net.terminals), net.name))
+    if seed:
+        random.Random(seed).shuffle(others)
     return supplies + [net.name for net in others]
 
 
@@ -510,14 +581,14 @@ def _order(nets):
 # Drawing
 # -----------------------------------------------------------------------------
 
-def _fill_notches(cell, routed, spacing):
-    """Same-net Metal1 closer than the spacing rule is joined, so no notch is left."""
-    rule = cell.rules["M1_b"]
+def _fill_notches(cell, routed, spacing, layer="Metal1", fixed=()):
+    """Same-net metal closer than the spacing rule is joined, so no notch is left."""
+    rule = spacing.metals[layer][0]
     for _ in range(FILL_PASSES):
         added = False
         for net, shapes in routed.shapes.items():
-            boxes = [shape.box for shape in shapes if shape.layer == "Metal1"]
-            if net in SUPPLIES:
+            boxes = [shape.box for shape in shapes if shape.layer == layer]
+            if net in SUPPLIES and layer == "Metal1":
                 rail = cell.template.vss_rail if net == "VSS" else cell.template.vdd_rail
                 boxes.append((-1.0, rail[0], 100.0, rail[1]))
             region = db.Region()
@@ -529,27 +600,31 @@ def _fill_notches(cell, routed, spacing):
                 b = pair.bbox()
                 grid = 5
                 box = (b.left // grid * grid, b.bottom // grid * grid, -(-b.right // grid) * grid, -(-b.top // grid) * grid)
-                fill = Shape("Metal1", tuple(value * DBU for value in box), net)
+                fill = Shape(layer, tuple(value * DBU for value in box), net)
                 others = [other for name, group in routed.shapes.items() if name != net for other in group]
+                others += [other for other in fixed if other.net != net]
+                others += [other for other in shapes if other.layer == KEEPOUT]
                 if not all(spacing.clear(fill, other) for other in others):
-                    raise LayoutError(f"{cell.name}: a notch of net {net} at "
-                                      f"({fill.box[0]:.3f}, {fill.box[1]:.3f}) cannot be filled")
+                    error = LayoutError(f"{cell.name}: a {layer} notch of net {net} at "
+                                        f"({fill.box[0]:.3f}, {fill.box[1]:.3f}) cannot be filled")
+                    error.where = [(fill.box[0] + fill.box[2]) / 2]
+                    raise error
                 shapes.append(fill)
                 added = True
         if not added:
             return
-    raise LayoutError(f"{cell.name}: Metal1 notches remain after {FILL_PASSES} fill passes")
+    raise LayoutError(f"{cell.name}: {layer} notches remain after {FILL_PASSES} fill passes")
 
 
-def _fill_area(cell, routed, spacing):
-    """Metal1 pieces under the kit's least area are lengthened where another net leaves room."""
-    least = cell.rules["M1_d"]
+def _fill_area(cell, routed, spacing, layer="Metal1", fixed=()):
+    """Metal pieces under the kit's least area are lengthened where another net leaves room."""
+    least = cell.rules["M1_d" if layer == "Metal1" else "Mn_d"]
     for net, shapes in routed.shapes.items():
-        if net in SUPPLIES:
+        if net in SUPPLIES and layer == "Metal1":
             continue
         region = db.Region()
         for shape in shapes:
-            if shape.layer == "Metal1":
+            if shape.layer == layer:
                 region.insert(db.Box(*(_um(value) for value in shape.box)))
         for polygon in region.merged().each():
             area = polygon.area() * DBU * DBU
@@ -560,19 +635,23 @@ def _fill_area(cell, routed, spacing):
             need_y = _snap((least - area) / (x2 - x1) + 0.0049)
             need_x = _snap((least - area) / (y2 - y1) + 0.0049)
             others = [other for name, group in routed.shapes.items() if name != net for other in group]
+            others += [other for other in fixed if other.net != net]
+            others += [other for other in shapes if other.layer == KEEPOUT]
             half_y, half_x = _snap(need_y / 2 + 0.0024), _snap(need_x / 2 + 0.0024)
             options = [[(x1, y2, x2, y2 + need_y)], [(x1, y1 - need_y, x2, y1)],
                        [(x2, y1, x2 + need_x, y2)], [(x1 - need_x, y1, x1, y2)],
                        [(x1, y2, x2, y2 + half_y), (x1, y1 - half_y, x2, y1)],
                        [(x2, y1, x2 + half_x, y2), (x1 - half_x, y1, x1, y2)]]
             for option in options:
-                fills = [Shape("Metal1", grow, net) for grow in option]
+                fills = [Shape(layer, grow, net) for grow in option]
                 if all(spacing.clear(fill, other) for fill in fills for other in others):
                     shapes.extend(fills)
                     break
             else:
-                raise LayoutError(f"{cell.name}: Metal1 of {net} near ({x1:.3f}, {y1:.3f}) is under "
-                                  f"{least} um2 and has no room to grow")
+                error = LayoutError(f"{cell.name}: {layer} of {net} near ({x1:.3f}, {y1:.3f}) is under "
+                                    f"{least} um2 and has no room to grow")
+                error.where = [(x1 + x2) / 2]
+                raise error
 
 
 def _draw(cell, routed, pins, poly):
@@ -581,6 +660,8 @@ def _draw(cell, routed, pins, poly):
     cell.wires = {}
     for net, shapes in routed.shapes.items():
         for shape in shapes:
+            if shape.layer == KEEPOUT:
+                continue
             drawn = cell.box(shape.layer, *shape.box)
             if shape.layer == "Metal1":
                 cell.wires.setdefault(net, []).append(drawn)
@@ -606,22 +687,38 @@ class Effort:
     widenings: int = WIDENINGS
     shuffled: int = SHUFFLED    # seeded orders tried
     seed: int = 1
+    history: float = HISTORY    # um added for good to a spot fought over, each round
+    net_seed: int = 0           # 0 routes the nets with most terminals first
 
 
 def network_cell(name, stages, function, rules=None, effort=Effort()):
     """A combinational cell: stages to networks, Euler columns, devices, Metal1 routes and pins."""
-    devices = cell_devices(stages)
+    groups = stage_devices(stages)
     outputs = {stage.output for stage in stages}
     for pin in function:
         if pin not in outputs:
             raise LayoutError(f"{name}: output pin {pin} is driven by no stage")
     pins = {net: "input" for net in cell_inputs(stages)}
     pins.update({net: "output" for net in function})
+    return device_cell(name, groups, pins, rules, effort)
 
-    groups = stage_devices(stages)
+
+def device_cell(name, groups, pins, rules=None, effort=Effort(), metal2=False, trunks=None):
+    """A cell from groups of devices: columns in one of the effort's orders, routes and pins.
+    With metal2, routes may also run on Metal2 tracks through Via1, never between a pin and the
+    cell's top or bottom edge. trunks gives a net a Metal2 track of its own across the cell,
+    such as {"CLK": 5}, counted from the lowest track; the track stays free in a cell that
+    lacks the net, so that abutted cells can share it."""
+    devices = [device for group in groups for device in group]
     for order in effort.orders:
         if order not in ORDERS:
             raise LayoutError(f"{name}: unknown column order '{order}', expected one of {', '.join(ORDERS)}")
+    nets = {net for device in devices for net in (device.gate, device.drain, device.source)}
+    for pin in pins:
+        if pin not in nets:
+            raise LayoutError(f"{name}: pin {pin} reaches no device")
+    if trunks and not metal2:
+        raise LayoutError(f"{name}: trunks need Metal2")
     makers = {"combined": lambda: [columns(devices)[0]], "stages": lambda: [joined_columns(groups)],
               "inverters at ends": lambda: inverters_at_ends(groups),
               "shuffled": lambda: shuffled_orders(devices, effort.shuffled, effort.seed)}
@@ -631,7 +728,7 @@ def network_cell(name, stages, function, rules=None, effort=Effort()):
         for order, sequence in layouts:
             room = {}
             for _ in range(effort.widenings + 1):
-                cell, error = _attempt(name, sequence, devices, pins, rules, spread, room)
+                cell, error = _attempt(name, sequence, devices, pins, rules, spread, room, metal2, effort, trunks)
                 if cell is not None:
                     cell.placement = (order, spread, dict(room))
                     return cell
@@ -650,7 +747,7 @@ def network_cell(name, stages, function, rules=None, effort=Effort()):
     raise failure
 
 
-def _attempt(name, sequence, devices, pins, rules, spread, room):
+def _attempt(name, sequence, devices, pins, rules, spread, room, metal2=False, effort=Effort(), trunks=None):
     """One layout of one column order: (cell, None), or (None, the error that stopped it)."""
     items = [Slot(i.nmos, i.pmos) if isinstance(i, Slot) else
              Gate(i.net, i.nmos, i.pmos) if isinstance(i, Gate) else Break() for i in sequence]
@@ -663,19 +760,19 @@ def _attempt(name, sequence, devices, pins, rules, spread, room):
     rule = cell.rules
     right = max(cell.x.values()) + rule["Cnt_a"] / 2 + rule["Cnt_c"] + rule["Act_b"] / 2
     right = cell.template.sites(right) * cell.template.site_width
-    problem = _Problem(cell, devices, pins)
+    problem = _Problem(cell, devices, pins, metal2, trunks)
     grid, nets, fixed = problem.build(items, right)
     spacing = Spacing(rule)
     try:
-        routed = Router(name, grid, nets, fixed, spacing).run(_order(nets))
+        routed = Router(name, grid, nets, fixed, spacing).run(_order(nets, effort.net_seed), effort.history)
+        routed.trunks = {}
+        _trunks(problem, routed)
+        for layer in ("Metal1", "Metal2") if metal2 else ("Metal1",):
+            _fill_notches(cell, routed, spacing, layer, fixed)
+            _fill_area(cell, routed, spacing, layer, fixed)
+            _fill_notches(cell, routed, spacing, layer, fixed)
     except LayoutError as error:
         error.slots = [slot.x for slot in slot_items]
-        return None, error
-    try:
-        _fill_notches(cell, routed, spacing)
-        _fill_area(cell, routed, spacing)
-        _fill_notches(cell, routed, spacing)
-    except LayoutError as error:
         return None, error
     _draw(cell, routed, pins, problem.poly)
     cell.routed = routed

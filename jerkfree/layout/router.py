@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# router.py    Metal1 maze router inside one row cell
+# router.py    Metal1 and Metal2 maze router inside one row cell
 # -----------------------------------------------------------------------------
 
 import heapq
@@ -10,6 +10,7 @@ from .generator import LayoutError
 
 EPSILON  = 1e-6
 BEND     = 0.05       # um of wire that one bend costs
+VIA      = 0.6        # um of wire that one Via1 costs
 PRESENT  = 0.5        # um charged for each other net in the way, first round
 GROWTH   = 1.3        # that charge grows by this factor each round
 HISTORY  = 0.3        # um added for good to a spot that was fought over
@@ -25,9 +26,13 @@ class RouteError(LayoutError):
 
 @dataclass(frozen=True)
 class Shape:
-    layer: str         # Metal1, GatPoly or Cont
+    layer: str         # Metal1, Metal2, Via1, GatPoly, Cont, or KEEPOUT
     box: tuple         # x1, y1, x2, y2 in um
     net: str
+
+
+KEEPOUT = "Metal2.keepout"     # room that no Metal2 may enter, drawn nowhere
+METALS  = ("Metal1", "Metal2")
 
 
 @dataclass(frozen=True)
@@ -86,35 +91,44 @@ class Spacing:
     """The kit's spacing rules between the layers that the router draws."""
 
     def __init__(self, rules):
+        # space, wide space, width above which it applies, run beyond which it applies
+        self.metals = {"Metal1": (rules["M1_b"], rules["M1_e"], rules["M1_e_w"], rules["M1_e_cr"]),
+                       "Metal2": (rules["Mn_b"], rules["Mn_e"], rules["Mn_e_w"], rules["Mn_e_cr"])}
         self.metal = rules["M1_b"]
-        self.metal_wide = rules["M1_e"]
-        self.wide = rules["M1_e_w"]
-        self.run = rules["M1_e_cr"]
+        self.metal_wide = max(rules["M1_e"], rules["Mn_e"])
         self.poly = rules["Gat_b"]
         self.contact = rules["Cnt_b"]
+        self.via = rules["V1_b"]
+
+    @property
+    def reach(self):
+        return max(self.metal_wide, self.poly, self.contact, self.via)
 
     def clear(self, shape, other):
         """True when shape may sit beside other."""
+        layers = {shape.layer, other.layer}
+        if layers == {"Metal2", KEEPOUT}:
+            return distance(shape.box, other.box) >= self.metals["Metal2"][0] - EPSILON
         if shape.layer != other.layer:
             return True
         gap = distance(shape.box, other.box)
-        if shape.layer == "Metal1":
+        if shape.layer in self.metals:
             if shape.net == other.net:
                 return True
-            space = self.metal
-            if max(narrow(shape.box), narrow(other.box)) > self.wide + EPSILON and \
-                    parallel_run(shape.box, other.box) > self.run + EPSILON:
-                space = self.metal_wide
+            space, wide_space, wide, run = self.metals[shape.layer]
+            if max(narrow(shape.box), narrow(other.box)) > wide + EPSILON and \
+                    parallel_run(shape.box, other.box) > run + EPSILON:
+                space = wide_space
             return gap >= space - EPSILON
         if shape.layer == "GatPoly":
             # poly of one net may touch, never come close without touching
             if shape.net == other.net and touches(shape.box, other.box):
                 return True
             return gap >= self.poly - EPSILON
-        if shape.layer == "Cont":
+        if shape.layer in ("Cont", "Via1"):
             if shape.box == other.box:
                 return True
-            return gap >= self.contact - EPSILON
+            return gap >= (self.contact if shape.layer == "Cont" else self.via) - EPSILON
         return True
 
 
@@ -126,28 +140,81 @@ def _is_pin(terminal):
 # Routing grid
 # -----------------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class Upper:
+    """Metal2 over some of the Metal1 rows, reached through Via1."""
+    rows: frozenset            # Metal1 row indices that Metal2 may run along
+    half: float                # half the Metal2 width
+    cut: float                 # half the Via1 side
+    metal1: tuple              # half sizes (x, y) of the Metal1 pad of a via
+    metal2: tuple              # half sizes (x, y) of the Metal2 pad of a via
+
+
 class Grid:
-    def __init__(self, xs, ys, half_width, rails=None):
+    """Routing nodes (column, row). Rows from len(ys) on are the Metal2 rows over the same ys."""
+
+    def __init__(self, xs, ys, half_width, rails=None, upper=None):
         self.xs = list(xs)
         self.ys = list(ys)
         self.half = half_width
         self.rails = dict(rails or {})        # row index: net
+        self.upper = upper
+        self.count = len(self.ys)
+
+    def nodes(self):
+        for column in range(len(self.xs)):
+            for row in range(self.count):
+                yield (column, row)
+            if self.upper:
+                for row in sorted(self.upper.rows):
+                    yield (column, row + self.count)
+
+    def layer(self, node):
+        return "Metal2" if node[1] >= self.count else "Metal1"
 
     def position(self, node):
-        return self.xs[node[0]], self.ys[node[1]]
+        return self.xs[node[0]], self.ys[node[1] % self.count]
+
+    def _exists(self, node):
+        column, row = node
+        if not 0 <= column < len(self.xs):
+            return False
+        if row < self.count:
+            return row >= 0
+        return bool(self.upper) and row - self.count in self.upper.rows
 
     def neighbours(self, node):
         column, row = node
         for other in ((column - 1, row), (column + 1, row), (column, row - 1), (column, row + 1)):
-            if 0 <= other[0] < len(self.xs) and 0 <= other[1] < len(self.ys):
-                if other[1] in self.rails and other[1] == row:
-                    continue
+            if not self._exists(other) or (other[1] >= self.count) != (row >= self.count):
+                continue
+            if other[1] in self.rails and other[1] == row:
+                continue
+            yield other
+        if self.upper:
+            other = (column, row + self.count) if row < self.count else (column, row - self.count)
+            if self._exists(other):
                 yield other
 
+    def is_via(self, a, b):
+        return a[0] == b[0] and abs(a[1] - b[1]) == self.count
+
+    def shapes(self, a, b):
+        """What a step from node a to node b draws: a wire, a lone square or a via."""
+        x, y = self.position(a)
+        if self.is_via(a, b):
+            upper = self.upper
+            pad1, pad2 = upper.metal1, upper.metal2
+            return (Shape("Via1", (x - upper.cut, y - upper.cut, x + upper.cut, y + upper.cut), None),
+                    Shape("Metal1", (x - pad1[0], y - pad1[1], x + pad1[0], y + pad1[1]), None),
+                    Shape("Metal2", (x - pad2[0], y - pad2[1], x + pad2[0], y + pad2[1]), None))
+        layer = self.layer(a)
+        h = self.upper.half if layer == "Metal2" else self.half
+        (x1, y1), (x2, y2) = (x, y), self.position(b)
+        return (Shape(layer, (min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h), None),)
+
     def wire(self, a, b):
-        (x1, y1), (x2, y2) = self.position(a), self.position(b)
-        h = self.half
-        return (min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
+        return self.shapes(a, b)[0].box
 
 
 # -----------------------------------------------------------------------------
@@ -176,15 +243,11 @@ class Router:
         self.shapes = []              # item: shapes, net None for a wire
         self.edge = {}                # (node, node): item
         self.node = {}                # node: item of a lone square
-        for column in range(len(grid.xs)):
-            for row in range(len(grid.ys)):
-                node = (column, row)
-                self.node[node] = self._add((Shape("Metal1", grid.wire(node, node), None),))
-                for other in ((column + 1, row), (column, row + 1)):
-                    if other[0] < len(grid.xs) and other[1] < len(grid.ys):
-                        if other[1] == row and row in grid.rails:
-                            continue
-                        self.edge[(node, other)] = self._add((Shape("Metal1", grid.wire(node, other), None),))
+        for node in grid.nodes():
+            self.node[node] = self._add(grid.shapes(node, node))
+            for other in grid.neighbours(node):
+                if node < other:
+                    self.edge[(node, other)] = self._add(grid.shapes(node, other))
         self.landing = {}             # id(candidate): item
         for net in self.nets.values():
             for terminal in net.terminals:
@@ -198,9 +261,9 @@ class Router:
     def _clash(self, first, second, same):
         for a in first:
             for b in second:
-                if a.layer != b.layer:
+                if a.layer != b.layer and {a.layer, b.layer} != {"Metal2", KEEPOUT}:
                     continue
-                if same and a.layer == "Metal1":
+                if same and a.layer == b.layer and a.layer in METALS:
                     continue
                 probe = Shape(a.layer, a.box, "net")
                 other = Shape(b.layer, b.box, "net" if same else "other")
@@ -210,12 +273,13 @@ class Router:
 
     def _conflicts(self):
         """Pairs of items that two different nets may not hold together, found once."""
-        reach = max(self.spacing.metal_wide, self.spacing.poly, self.spacing.contact) + EPSILON
-        bounds = []
+        reach = self.spacing.reach + EPSILON
+        bounds, layers = [], []
         for item, shapes in enumerate(self.shapes):
             boxes = [shape.box for shape in shapes]
             bounds.append((min(b[0] for b in boxes), min(b[1] for b in boxes),
                            max(b[2] for b in boxes), max(b[3] for b in boxes)))
+            layers.append({"Metal2" if shape.layer == KEEPOUT else shape.layer for shape in shapes})
         order = sorted(range(len(self.shapes)), key=lambda item: bounds[item][0])
         self.other = [set() for _ in self.shapes]       # clash when the nets differ
         self.same = [set() for _ in self.shapes]        # clash even within one net
@@ -226,6 +290,8 @@ class Router:
                 if right[0] > left[2] + reach:
                     break
                 if right[1] > left[3] + reach or left[1] > right[3] + reach:
+                    continue
+                if not layers[first] & layers[second]:
                     continue
                 if self._clash(self.shapes[first], self.shapes[second], False):
                     self.other[first].add(second)
@@ -280,12 +346,14 @@ class Router:
         self.used[net] = set()
 
     def _search(self, net, tree, targets):
-        xs, ys = self.grid.xs, self.grid.ys
         goal = list(targets)
 
+        position = self.grid.position
+        goal_points = [position(t) for t in goal]
+
         def estimate(node):
-            x, y = xs[node[0]], ys[node[1]]
-            return min(abs(x - xs[t[0]]) + abs(y - ys[t[1]]) for t in goal)
+            x, y = position(node)
+            return min(abs(x - gx) + abs(y - gy) for gx, gy in goal_points)
 
         queue, best, parent = [], {}, {}
         for node in tree:
@@ -309,7 +377,11 @@ class Router:
                 if not self._allowed(item, net):
                     continue
                 step = (other[0] - node[0], other[1] - node[1])
-                length = abs(xs[other[0]] - xs[node[0]]) + abs(ys[other[1]] - ys[node[1]])
+                if self.grid.is_via(node, other):
+                    length = VIA
+                else:
+                    (x1, y1), (x2, y2) = self.grid.position(node), self.grid.position(other)
+                    length = abs(x2 - x1) + abs(y2 - y1)
                 total = cost + length + self._price(item, net)
                 if direction is not None and step != direction:
                     total += BEND
@@ -323,7 +395,7 @@ class Router:
 
     def _landing_price(self, net, candidate, landed):
         item = self.landing[id(candidate)]
-        if not self._allowed(item, net):
+        if id(candidate) in self.rejected or not self._allowed(item, net):
             return None
         if any(other in self.same[item] for other in landed):
             return None
@@ -410,34 +482,55 @@ class Router:
                             found.append((item, net, rival))
         return found
 
-    def run(self, order):
+    def _own_keepouts(self):
+        """Nets whose own Metal2 entered the keepout of their pin. A keepout has no net, so
+        pricing never sees this, and the pin lands elsewhere the next round."""
+        troubled = set()
+        for (net, _), candidate in self.choice.items():
+            if candidate.kind != "pin" or all(shape.layer != KEEPOUT for shape in candidate.shapes):
+                continue
+            item = self.landing[id(candidate)]
+            if any(other in self.same[item] for other in self.used[net] if other != item):
+                self.rejected.add(id(candidate))
+                troubled.add(net)
+        return troubled
+
+    def run(self, order, history=HISTORY):
         self.owner = [[] for _ in self.shapes]
         self.pressure = [{} for _ in self.shapes]      # item: {net: items of that net that clash with it}
         self.history = [0.0] * len(self.shapes)
         self.used = {}
         self.choice = {}
+        self.rejected = set()
         self.present = PRESENT
         reroute = list(order)
         best, since = math.inf, 0
         for rounds in range(1, ROUNDS + 1):
             for name in reroute:
                 self._route_net(name)
+            own = self._own_keepouts()
             clashes = self._clashes()
-            if not clashes:
+            if not clashes and not own:
                 return self._result(order, rounds)
             # negotiation that has stopped gaining is given up early
-            if len(clashes) < best:
-                best, since = len(clashes), 0
+            if len(clashes) + len(own) < best:
+                best, since = len(clashes) + len(own), 0
             else:
                 since += 1
                 if since >= STALL:
                     break
             for item, _, _ in clashes:
-                self.history[item] += HISTORY
+                self.history[item] += history
             self.present *= GROWTH
             # every net is routed again, so that one out of the fight can still make room
-            troubled = {net for _, net, _ in clashes}
+            troubled = {net for _, net, _ in clashes} | own
             reroute = [name for name in order if name in troubled] + [name for name in order if name not in troubled]
+        if not clashes:
+            net = sorted(own)[0]
+            error = RouteError(self.cell, net, f"its own Metal2 still covers its pin after {rounds} rounds")
+            error.partial = self._result(order, rounds)
+            error.where = []
+            raise error
         counts = {}
         for _, net, rival in clashes:
             counts[(net, rival)] = counts.get((net, rival), 0) + 1

@@ -9,7 +9,8 @@ from .network import NetworkError, OUTPUT, SUPPLIES
 
 MAX_INPUTS = 6
 RESERVED = {name.lower() for name in (OUTPUT,) + SUPPLIES}
-NAME = re.compile(r"[A-Za-z][A-Za-z0-9]*")
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+GENERATED = re.compile(r".*_n|p[du]_[0-9]+")   # complement and inner nets that the generator names
 
 
 class PositionError(Exception):
@@ -198,6 +199,8 @@ def parse(text, inputs=None):
     for name, position in sorted(names.items(), key=lambda item: item[1]):
         if name.lower() in RESERVED:
             raise ExpressionError(text, position, f"'{name}' is a pin or supply name of the cell")
+        if GENERATED.fullmatch(name):
+            raise ExpressionError(text, position, f"'{name}' has the form of a net that the generator names")
         other = seen.setdefault(name.lower(), name)
         if other != name:
             raise ExpressionError(text, position, f"'{name}' and '{other}' differ only in case")

@@ -28,7 +28,8 @@ class Macro:
     width: int                                      # database units
     height: int
     pins: dict = field(default_factory=dict)        # name: (direction, boxes)
-    obstructions: list = field(default_factory=list)
+    obstructions: list = field(default_factory=list)   # Metal1 boxes of no pin
+    upper: list = field(default_factory=list)          # Metal2 boxes
 
 
 def um(value):
@@ -117,7 +118,7 @@ def _boxes(polygons, where):
     for polygon in polygons:
         for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             if not part.is_box():
-                raise LefError(f"{where}: Metal1 has edges off the axes, which RECT cannot describe")
+                raise LefError(f"{where}: metal has edges off the axes, which RECT cannot describe")
             boxes.append(part.bbox())
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
@@ -158,6 +159,11 @@ def read_macro(path, template=None):
         macro.pins[name] = (direction, _boxes([pieces[held[0]]], f"{cell.name} pin {name}"))
     spare = [piece for piece, names in zip(pieces, owners) if not names]
     macro.obstructions = _boxes(spare, f"{cell.name} obstruction")
+
+    # Metal2 inside the cell is obstruction as drawn
+    index = layout.find_layer(*LAYERS["Metal2"])
+    upper = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+    macro.upper = _boxes(list(upper.each()), f"{cell.name} Metal2 obstruction")
     return macro
 
 
@@ -187,9 +193,15 @@ def format_macro(macro):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [_rect(box, "        ") for box in boxes]
         lines += ["    END", f"  END {name}"]
-    if macro.obstructions:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [_rect(box, "      ") for box in macro.obstructions]
+    upper = macro.upper
+    if macro.obstructions or upper:
+        lines.append("  OBS")
+        if macro.obstructions:
+            lines.append("    LAYER Metal1 ;")
+            lines += [_rect(box, "      ") for box in macro.obstructions]
+        if upper:
+            lines.append("    LAYER Metal2 ;")
+            lines += [_rect(box, "      ") for box in upper]
         lines.append("  END")
     lines.append(f"END {macro.name}")
     return "\n".join(lines) + "\n"

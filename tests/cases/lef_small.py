@@ -18,6 +18,9 @@ VSS_STRAP  = (0.30, 0.00, 0.56, 0.50)
 Y_BAR      = (0.90, 0.60, 1.16, 3.20)
 Y_FOOT     = (0.90, 0.60, 1.30, 0.86)
 
+# Metal2 boxes in um, two of them overlapping
+UPPER = [(0.20, 2.10, 1.20, 2.30), (1.00, 2.10, 1.20, 2.80)]
+
 # pins: name, Metal1 and pin box, direction
 PINS = [
     ("A",   (0.20, 1.50, 0.60, 1.90), "input"),
@@ -31,7 +34,7 @@ def _box(x1, y1, x2, y2):
     return db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000))
 
 
-def build(directory, width=WIDTH, directions=None, shorted=False, name=NAME):
+def build(directory, width=WIDTH, directions=None, shorted=False, name=NAME, upper=False):
     """Write NAME.gds into directory; a direction of None leaves the pin shape without one."""
     directions = directions or {}
     layout = db.Layout()
@@ -43,6 +46,9 @@ def build(directory, width=WIDTH, directions=None, shorted=False, name=NAME):
     cell.shapes(layers["prBoundary"]).insert(_box(0, 0, width, HEIGHT))
     for box in (INNER_WIRE, VSS_STRAP, Y_BAR, Y_FOOT) + ((SHORT,) if shorted else ()):
         metal.insert(_box(*box))
+
+    for box in UPPER if upper else ():
+        cell.shapes(layers["Metal2"]).insert(_box(*box))
 
     # pins
     for net, (x1, y1, x2, y2), direction in PINS:

@@ -1,0 +1,106 @@
+=====================================
+je_dfrtmr_1 storage diffusion spacing
+=====================================
+
+
+1. Measure
+==========
+
+je_dfrtmr_1 holds three D flip-flops with reset and a majority voter in one row. A particle strike
+that upsets one copy is outvoted as long as its charge track cannot reach the storage nodes of a
+second copy. The measure of this is the least distance in the layout between the source/drain
+diffusion of the storage nodes of one copy and that of another.
+
+The storage nets of copy k (k = 1, 2, 3) are taken from ``COPIES`` and ``STORAGE`` in the cell's
+layout source, which is parsed and not run. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40
+
+   * - latch
+     - storage nets
+   * - master
+     - ``m{k}a``, ``m{k}s``, ``m{k}r``, ``m{k}b`` (the two input latches)
+   * - slave
+     - ``s{k}``, ``s{k}n`` (the output latch)
+
+A storage diffusion is any source/drain diffusion that a storage net reaches, whichever device it
+belongs to.
+
+
+2. Method
+=========
+
+Nets are traced in the GDS alone by ``klayout.db.LayoutToNetlist``. Source/drain diffusion is Activ
+minus GatPoly, connected through Cont to Metal1, and Metal1 through Via1 to Metal2. GatPoly is
+connected through Cont to Metal1. Each storage net is found by probing the point on its Metal1 that
+the layout step writes to ``build/gds/je_dfrtmr_1.nets.json``. The point is first tested against the
+Metal1 polygons, because KLayout's own probe also accepts a point one database unit outside.
+
+The distance between two diffusions is the least Euclidean distance between their edges, rounded to
+0.001 um. For each pair of copies the least distance is reported over all storage nets, over the
+master nets alone and over the slave nets alone, with the two nets between which it was found.
+
+The study is run by ``make spacing``, which writes ``build/study/storage_spacing.csv`` and logs the
+same table. It stops with an error naming the cell, net or file when the GDS is missing or
+unreadable, the top cell is absent, the nets file is missing, garbled, of another cell or lacks a
+storage net, a probe lies on no Metal1, two probed nets trace to one net, or a storage net reaches
+no diffusion. Its unit tests check the distances at one point against a small layout whose distances
+are worked out in the test, and each of these failures.
+
+
+3. Results
+==========
+
+The figures below are from ``make spacing`` run on 2026-12-20 at 10:25 UTC on the 125-site layout of
+je_dfrtmr_1 (three parts: first copy, second copy with the voter, third copy).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 24
+
+   * - copies
+     - scope
+     - distance (um)
+     - between
+   * - 1-2
+     - all
+     - 3.476
+     - ``s1``, ``m2b``
+   * - 1-2
+     - master
+     - 8.074
+     - ``m1r``, ``m2b``
+   * - 1-2
+     - slave
+     - 14.313
+     - ``s1``, ``s2n``
+   * - 1-3
+     - all
+     - 28.387
+     - ``s1``, ``m3b``
+   * - 1-3
+     - master
+     - 33.016
+     - ``m1r``, ``m3b``
+   * - 1-3
+     - slave
+     - 37.395
+     - ``s1``, ``s3n``
+   * - 2-3
+     - all
+     - 9.680
+     - ``s2``, ``m3b``
+   * - 2-3
+     - master
+     - 14.303
+     - ``m2r``, ``m3b``
+   * - 2-3
+     - slave
+     - 18.680
+     - ``s2``, ``s3n``
+
+The nearest pair is the output latch of the first copy and the data-input latch of the second, 3.476
+um apart across the clock inverters of the first copy. The voter lies between the second and the
+third copy, which puts them 9.680 um apart.
