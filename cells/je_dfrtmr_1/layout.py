@@ -4,8 +4,8 @@
 #
 # Each copy is an edge-triggered flop of three NAND latches with its own two
 # clock inverters, so every column carries one gate net in both strips. Its
-# stages go from the data input to the clock inverters, so the storage
-# diffusions of one copy meet the clock inverters of the next.
+# stages go from the data input to the clock inverters, which store nothing
+# and part the output latch of one copy from the input latch of the next.
 #
 # The cell is routed in three parts that are abutted: the first copy, the
 # second copy with the voter, and the third copy. D, CLK, RESET_B and the

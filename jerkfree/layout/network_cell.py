@@ -12,7 +12,7 @@ from ..networks.euler import Column, Order, OrderError, order_columns, strip_bre
 from ..networks.network import SUPPLIES
 from .generator import DBU, Break, Gate, LayoutError, RowCell, Slot, _um
 from .router import HISTORY, KEEPOUT, Candidate, Grid, Net, Router, Shape, Spacing, Terminal, Upper
-from .stages import cell_devices, cell_inputs, stage_devices
+from .stages import cell_inputs, stage_devices
 
 ORIGIN = 0.26                       # first slot x, um; pSD.c needs 0.26
 SPREADS = (0.0, 0.085, 0.17)        # extra slot-to-gate distance tried, um

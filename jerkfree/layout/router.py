@@ -94,15 +94,14 @@ class Spacing:
         # space, wide space, width above which it applies, run beyond which it applies
         self.metals = {"Metal1": (rules["M1_b"], rules["M1_e"], rules["M1_e_w"], rules["M1_e_cr"]),
                        "Metal2": (rules["Mn_b"], rules["Mn_e"], rules["Mn_e_w"], rules["Mn_e_cr"])}
-        self.metal = rules["M1_b"]
-        self.metal_wide = max(rules["M1_e"], rules["Mn_e"])
         self.poly = rules["Gat_b"]
         self.contact = rules["Cnt_b"]
         self.via = rules["V1_b"]
 
     @property
     def reach(self):
-        return max(self.metal_wide, self.poly, self.contact, self.via)
+        """Farthest that any rule reaches."""
+        return max([wide for _, wide, _, _ in self.metals.values()] + [self.poly, self.contact, self.via])
 
     def clear(self, shape, other):
         """True when shape may sit beside other."""
@@ -212,9 +211,6 @@ class Grid:
         h = self.upper.half if layer == "Metal2" else self.half
         (x1, y1), (x2, y2) = (x, y), self.position(b)
         return (Shape(layer, (min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h), None),)
-
-    def wire(self, a, b):
-        return self.shapes(a, b)[0].box
 
 
 # -----------------------------------------------------------------------------
