@@ -174,8 +174,9 @@ keeps a failed load from passing for an upset. The q_wrong window includes the e
 q_wrong is 0 only if Q crossed VDD/2 in no instance at any time after the strike.
 
 The figures were checked against two planted faults in scratch copies of the extracted-netlist run
-decks that signoff wrote for the run of section 5. The copies were run with ``ngspice -b`` on
-2026-12-20 from 10:16 to 10:18 UTC and are not kept in the project. In the second plant, a strike of
+decks of an earlier 130-site layout of the cell, which has the same schematic. The copies were run with
+``ngspice -b`` on 2026-12-20 from 10:16 to 10:18 UTC and are not kept in the project. They were not
+repeated on the present 111-site layout. In the second plant, a strike of
 the same charge and time was added on the next copy of each instance (s2 after s1, s3 after s2, s1
 after s3). Each plant gave the same figures at both corners, as listed below.
 
@@ -199,8 +200,8 @@ In the 5 fC run all 18 copies still held the stored value at 6.9 ns.
 5. Results
 ==========
 
-The figures below were printed by the following command on 2026-12-20 at 10:15 UTC. The command
-simulates the netlist that Magic extracts from ``build/gds/je_dfrtmr_1.gds`` (130 sites), with
+The figures below were printed by the following command on 2026-12-20 at 11:03 UTC. The command
+simulates the netlist that Magic extracts from ``build/gds/je_dfrtmr_1.gds`` (111 sites), with
 coupling capacitances and without wire resistance. netgen matched that netlist to the schematic in
 the same run.
 

@@ -114,7 +114,8 @@ does this, so a cell too large to route at once is routed in parts.
 
 je_dfrtmr_1 is routed in three parts: the first copy with the pins D, CLK and RESET_B, the second copy
 with the voter and the pin Q, and the third copy. Its trunks are listed below. The slave node of the
-second copy stays inside its part.
+second copy stays inside its part. The trunk of s3 never reaches the first copy, so that part routes on
+track 2 as well.
 
 .. list-table::
    :header-rows: 1
@@ -146,11 +147,11 @@ second copy stays inside its part.
      - the three copies
 
 Each part is searched like a combinational cell, and its layout source names the extra pitch, the net
-order seed and the history cost that routed it. With five of the seven tracks taken by trunks, a search
-run outside the build over two stage orders, four net order seeds and two history costs routed only the
-third copy at 0.085 um extra pitch (34 sites), and nothing at 0 um. The other two parts route at
-0.17 um (39 and 52 sites), which makes the cell 125 sites against the 94 of its kit composite. The
-area goal is not met and stays open in ``signoff/pending``.
+order seed and the history cost that routed it. Searches run outside the build, over two stage orders,
+net order seeds 0 to 11 and history costs of 0.3 and 1.0 um, found no part that routes at 0 um extra
+pitch and a few seeds that route at 0.085 um. At that pitch the parts are 34, 43 and 34 sites, which
+makes the cell 111 sites against the 94 of its kit composite. The area goal is not met and stays open
+in ``signoff/pending``.
 
 
 5. Results
@@ -202,10 +203,10 @@ cells.
      - stages side by side, 0.17 um extra pitch, five widenings on four slots
    * - je_dfrtmr_1
      - NAND latches, inverters, FAC voter
-     - 125
-     - 226.800
+     - 111
+     - 201.398
      - 94
-     - three parts with Metal2 trunks at 0.17, 0.17 and 0.085 um extra pitch
+     - three parts with Metal2 trunks, each at 0.085 um extra pitch
 
 je_maj3_1 was 9 sites with the hand placement that it replaces. In the Euler order of je_maji3_bdd_1 the
 routes of the inverted inputs A_n and B_n cross the bridge nodes of the network, and no attempt of the

@@ -53,7 +53,7 @@ are worked out in the test, and each of these failures.
 3. Results
 ==========
 
-The figures below are from ``make spacing`` run on 2026-12-20 at 10:25 UTC on the 125-site layout of
+The figures below are from ``make spacing`` run on 2026-12-20 at 11:03 UTC on the 111-site layout of
 je_dfrtmr_1 (three parts: first copy, second copy with the voter, third copy).
 
 .. list-table::
@@ -66,41 +66,41 @@ je_dfrtmr_1 (three parts: first copy, second copy with the voter, third copy).
      - between
    * - 1-2
      - all
-     - 3.476
+     - 3.039
      - ``s1``, ``m2b``
    * - 1-2
      - master
-     - 8.074
+     - 6.868
      - ``m1r``, ``m2b``
    * - 1-2
      - slave
-     - 14.313
+     - 12.001
      - ``s1``, ``s2n``
    * - 1-3
      - all
-     - 28.387
+     - 23.623
      - ``s1``, ``m3b``
    * - 1-3
      - master
-     - 33.016
+     - 27.487
      - ``m1r``, ``m3b``
    * - 1-3
      - slave
-     - 37.395
+     - 32.631
      - ``s1``, ``s3n``
    * - 2-3
      - all
-     - 9.680
+     - 7.999
      - ``s2``, ``m3b``
    * - 2-3
      - master
-     - 14.303
+     - 11.856
      - ``m2r``, ``m3b``
    * - 2-3
      - slave
-     - 18.680
+     - 16.996
      - ``s2``, ``s3n``
 
-The nearest pair is the output latch of the first copy and the data-input latch of the second, 3.476
+The nearest pair is the output latch of the first copy and the data-input latch of the second, 3.039
 um apart across the clock inverters of the first copy. The voter lies between the second and the
-third copy, which puts them 9.680 um apart.
+third copy, which puts them 7.999 um apart.

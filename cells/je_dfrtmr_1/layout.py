@@ -49,11 +49,17 @@ TRUNKS = {
     "CLK":     5,
 }
 
-# part     stages, pins, extra pitch (um), net order seed, history (um)
+# Each part keeps free the tracks of the trunks that pass over it. The first
+# copy lies left of the voter, where the trunk of s3 never reaches, so it
+# routes on that track too.
+ALL = tuple(TRUNKS)
+NEAR = ("D", "RESET_B", "s1", "CLK")
+
+# part     stages, pins, trunks, extra pitch (um), net order seed, history (um)
 PARTS = [
-    ("copy1",  lambda: copy(1),          {"D": "input", "CLK": "input", "RESET_B": "input"}, 0.17, 0, 1.0),
-    ("copy2",  lambda: copy(2) + VOTER,  {"Q": "output"},                                    0.17, 1, 1.0),
-    ("copy3",  lambda: copy(3),          {},                                                 0.085, 1, 0.3),
+    ("copy1",  lambda: copy(1),          {"D": "input", "CLK": "input", "RESET_B": "input"}, NEAR, 0.085, 5, 0.3),
+    ("copy2",  lambda: copy(2) + VOTER,  {"Q": "output"},                                    ALL,  0.085, 9, 1.0),
+    ("copy3",  lambda: copy(3),          {},                                                 ALL,  0.085, 1, 0.3),
 ]
 
 
@@ -63,8 +69,9 @@ def copy(k):
 
 def build(rules=None):
     parts = []
-    for name, stages, pins, spread, seed, history in PARTS:
+    for name, stages, pins, kept, spread, seed, history in PARTS:
         effort = Effort(orders=("stages",), spreads=(spread,), widenings=3, history=history, net_seed=seed)
+        trunks = {net: TRUNKS[net] for net in kept}
         parts.append(device_cell(name, stage_devices(stages()), pins, rules=rules, effort=effort,
-                                 metal2=True, trunks=TRUNKS))
+                                 metal2=True, trunks=trunks))
     return Assembly("je_dfrtmr_1", parts)

@@ -143,7 +143,7 @@ def read_storage(source):
 
 
 def _literals(source, names):
-    # The source is parsed and not imported, to avoid running a layout source that is still being edited.
+    # The source is parsed and not run, so the study never builds a layout.
     try:
         tree = ast.parse(source.read_text(), str(source))
     except SyntaxError as error:

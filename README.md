@@ -19,7 +19,7 @@ The cells built so far are listed below beside the same function built from kit 
 | je_maji3_bdd_1 | the same function, BDD network, 16 transistors with two input inverters | A B C Y | 11 | 19.958 | 13 |
 | je_maj3_1 | Y = A&B \| B&C \| A&C, FAC stage and output inverter | A B C Y | 8 | 14.515 | 13 |
 | je_voterr_1 | Y = A&B \| B&C \| A&C, ERR = (A^B) \| (B^C) | A B C Y ERR | 30 | 54.432 | 33 |
-| je_dfrtmr_1 | three rising-edge D flip-flops with active-low reset, Q their majority | CLK D RESET_B Q | 125 | 226.800 | 94 |
+| je_dfrtmr_1 | three rising-edge D flip-flops with active-low reset, Q their majority | CLK D RESET_B Q | 111 | 201.398 | 94 |
 
 Each cell has a schematic written by hand (`cells/CELL/CELL.spice`, in the kit's CDL style) and a
 separate layout source (`cells/CELL/layout.py`). The layout source of a combinational cell names its
