@@ -37,11 +37,9 @@ def build(cell_names, cells_dir, out_dir):
         cell.write(out_dir / f"{name}.gds")
         write_probes(cell, out_dir / f"{name}.nets.json")
         placement = getattr(cell, "placement", None)
-        found = ""
-        if placement and placement[0] == "parts":
-            found = f"  parts {placement[1]}"
-        elif placement:
-            found = f"  {placement[0]}, spread {placement[1]} um, {len(placement[2])} slots widened"
+        if isinstance(placement, tuple):
+            placement = f"{placement[0]}, spread {placement[1]} um, {len(placement[2])} slots widened"
+        found = f"  {placement}" if placement else ""
         log.info("%-18s %5.2f s  %2d sites%s", name, time.perf_counter() - start, cell.sites, found)
 
 

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .. import gds
 from ..rules import LAYERS
 from .generator import DBU, LayoutError, _um
 
@@ -24,13 +25,11 @@ class Assembly:
             raise LayoutError(f"{name}: an assembly needs at least one part")
         self.name = name
         self.parts = parts
-        first = parts[0]
-        self.template = first.template
+        self.template = parts[0].template
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
         self.wires = {}
-        self.placement = ("parts", ", ".join(_describe(part) for part in parts), {})
 
         offset = 0.0
         spans = {}
@@ -38,7 +37,7 @@ class Assembly:
             if abs(part.template.height - self.template.height) > 1e-9:
                 raise LayoutError(f"{name}: part {part.name} is not one row high")
             self._place(part, offset)
-            for net, (x1, y1, x2, y2) in getattr(part.routed, "trunks", {}).items():
+            for net, (x1, y1, x2, y2) in part.routed.trunks.items():
                 low, bottom, high, top = spans.get(net, (x1 + offset, y1, x2 + offset, y2))
                 if abs(bottom - y1) > 1e-6:
                     raise LayoutError(f"{name}: the trunk of {net} is on another track in part {part.name}")
@@ -49,6 +48,8 @@ class Assembly:
             offset += part.cell_width
         self.cell_width = offset
         self.sites = round(offset / self.template.site_width)
+        self.placement = "parts " + ", ".join(f"{part.name} {part.sites} sites at {part.placement[1]} um"
+                                              for part in parts)
 
         metal2 = self.layout.layer(*LAYERS["Metal2"])
         for net, (x1, y1, x2, y2) in sorted(spans.items()):
@@ -58,25 +59,12 @@ class Assembly:
 
     def _place(self, part, offset):
         """Copies every shape of the part but its boundary, moved right by offset um."""
-        skip = part.layout.find_layer(*LAYERS["prBoundary"])
         source = self.layout.create_cell(part.name)
         source.copy_tree(part.cell)
-        if skip is not None:
-            index = self.layout.find_layer(*LAYERS["prBoundary"])
-            if index is not None:
-                source.clear(index)
+        source.clear(self.layout.layer(*LAYERS["prBoundary"]))
         self.cell.insert(db.CellInstArray(source.cell_index(), db.Trans(_um(offset), 0)))
         self.cell.flatten(True)
 
     def write(self, path):
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.write_context_info = False
-        self.layout.write(str(path), options)
+        gds.write(self.layout, path)
 
-
-def _describe(part):
-    placement = getattr(part, "placement", None)
-    if not placement:
-        return f"{part.name} {part.sites} sites"
-    return f"{part.name} {part.sites} sites at {placement[1]} um"

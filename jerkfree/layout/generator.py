@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .. import gds
 from ..rules import LAYERS, Template, load
 
 DBU = 0.001
@@ -380,10 +381,7 @@ class RowCell:
         return self.cell_width
 
     def write(self, path):
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.write_context_info = False
-        self.layout.write(str(path), options)
+        gds.write(self.layout, path)
 
 
 def _holds_track(rect, landing, pitch):

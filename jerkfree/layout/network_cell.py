@@ -581,6 +581,13 @@ def _order(nets, seed=0):
 # Drawing
 # -----------------------------------------------------------------------------
 
+def _others(routed, net, fixed):
+    """What a fill of net must keep clear of: other nets, fixed shapes and the net's own pin keepouts."""
+    others = [other for name, group in routed.shapes.items() if name != net for other in group]
+    others += [other for other in fixed if other.net != net]
+    return others + [other for other in routed.shapes[net] if other.layer == KEEPOUT]
+
+
 def _fill_notches(cell, routed, spacing, layer="Metal1", fixed=()):
     """Same-net metal closer than the spacing rule is joined, so no notch is left."""
     rule = spacing.metals[layer][0]
@@ -601,9 +608,7 @@ def _fill_notches(cell, routed, spacing, layer="Metal1", fixed=()):
                 grid = 5
                 box = (b.left // grid * grid, b.bottom // grid * grid, -(-b.right // grid) * grid, -(-b.top // grid) * grid)
                 fill = Shape(layer, tuple(value * DBU for value in box), net)
-                others = [other for name, group in routed.shapes.items() if name != net for other in group]
-                others += [other for other in fixed if other.net != net]
-                others += [other for other in shapes if other.layer == KEEPOUT]
+                others = _others(routed, net, fixed)
                 if not all(spacing.clear(fill, other) for other in others):
                     error = LayoutError(f"{cell.name}: a {layer} notch of net {net} at "
                                         f"({fill.box[0]:.3f}, {fill.box[1]:.3f}) cannot be filled")
@@ -634,9 +639,7 @@ def _fill_area(cell, routed, spacing, layer="Metal1", fixed=()):
             x1, y1, x2, y2 = box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU
             need_y = _snap((least - area) / (x2 - x1) + 0.0049)
             need_x = _snap((least - area) / (y2 - y1) + 0.0049)
-            others = [other for name, group in routed.shapes.items() if name != net for other in group]
-            others += [other for other in fixed if other.net != net]
-            others += [other for other in shapes if other.layer == KEEPOUT]
+            others = _others(routed, net, fixed)
             half_y, half_x = _snap(need_y / 2 + 0.0024), _snap(need_x / 2 + 0.0024)
             options = [[(x1, y2, x2, y2 + need_y)], [(x1, y1 - need_y, x2, y1)],
                        [(x2, y1, x2 + need_x, y2)], [(x1 - need_x, y1, x1, y2)],
@@ -765,7 +768,6 @@ def _attempt(name, sequence, devices, pins, rules, spread, room, metal2=False, e
     spacing = Spacing(rule)
     try:
         routed = Router(name, grid, nets, fixed, spacing).run(_order(nets, effort.net_seed), effort.history)
-        routed.trunks = {}
         _trunks(problem, routed)
         for layer in ("Metal1", "Metal2") if metal2 else ("Metal1",):
             _fill_notches(cell, routed, spacing, layer, fixed)

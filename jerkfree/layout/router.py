@@ -61,6 +61,7 @@ class Routed:
     landed: dict = field(default_factory=dict)      # (net, terminal): Candidate
     order: list = field(default_factory=list)
     rounds: int = 0
+    trunks: dict = field(default_factory=dict)      # net: Metal2 box of its trunk
 
 
 # -----------------------------------------------------------------------------

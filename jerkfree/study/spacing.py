@@ -15,6 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..gds import read as read_gds
 from ..rules import LAYERS
 
 log = logging.getLogger("jerkfree.study.spacing")
@@ -74,13 +75,7 @@ class Spacing:
 # -----------------------------------------------------------------------------
 
 def read_layout(gds, cell_name):
-    if not gds.is_file():
-        raise SpacingError(f"{gds}: GDS file does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise SpacingError(f"{gds}: not a readable GDS file ({error})") from None
+    layout = read_gds(gds, SpacingError)
     top = layout.cell(cell_name)
     if top is None:
         raise SpacingError(f"{gds}: no cell {cell_name}")

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import gds
 from ..layout.generator import DBU, DIRECTIONS, PIN_PROPERTY
 from ..rules import LAYERS, Template
 
@@ -52,13 +53,7 @@ def _shapes(layout, cell, layer):
 
 def _open(path):
     path = Path(path)
-    if not path.is_file():
-        raise LefError(f"{path}: GDS file does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: not a readable GDS file ({error})") from None
+    layout = gds.read(path, LefError)
     if abs(layout.dbu - DBU) > 1e-9:
         raise LefError(f"{path}: database unit is {layout.dbu} um, not {DBU} um")
     cell = layout.cell(path.stem)
