@@ -56,7 +56,7 @@ networks: install
 
 # One core, for the figure in doc/networks.rst
 bench-networks: install
-	taskset -c 0 $(PYTHON) bench/networks.py --out build/bench-networks
+	taskset -c 0 $(PYTHON) benchmarks/networks.py --out build/bench-networks
 
 # -----------------------------------------------------------------------------
 # Truth tables of the laid-out networks

@@ -77,7 +77,8 @@ non-constant classes match the 3,982 of the study. ``make networks`` generates e
 method, writes the netlists under build/networks, reads them back into the evaluator and writes
 build/networks/summary.csv.
 
-The means per gate below come from bench/networks.py at commit 27f091b on 2026-12-20, whose
+The means per gate below come from the survey benchmark (now benchmarks/networks.py) at commit 27f091b
+on 2026-12-20, whose
 summary.csv holds the same figures as ``make networks``. No FAC factoring was cut by its limit.
 
 .. list-table::
@@ -136,7 +137,7 @@ generator is not run here, so the cause of the difference in the BDD figure is n
 ===========
 
 The whole survey must generate and evaluate all 3 x 3,982 networks in under 60 s on one core.
-``make bench-networks`` runs bench/networks.py under ``taskset -c 0``. At commit 27f091b on
+``make bench-networks`` runs benchmarks/networks.py under ``taskset -c 0``. At commit 27f091b on
 2026-12-20, on one core of an Intel Xeon at 2.00 GHz with Python 3.11.7, it took 51.9 s in total:
 0.2 s for the classes, 42.7 s for generation with the column search, and 8.8 s to write the netlists
 and evaluate them. Earlier one-core runs on the same machine took 48.2 s at commit 2f94948 and 52.5 s
