@@ -1,4 +1,4 @@
-je_dfrtmr_1 single-copy upsets on the output latch
+je_dfrtmr_1 single-copy upsets on the slave latch
 * -----------------------------------------------------------------------------
 * dfrtmr_upset.sp    Single-copy upsets of je_dfrtmr_1 masked at Q
 * -----------------------------------------------------------------------------
@@ -38,14 +38,16 @@ vclock  clk     0 pwl(0 0  1.0n 0  1.03n {vdd}  2.0n {vdd}  2.03n 0
 +                          3.5n 0  3.53n {vdd}  4.5n {vdd}  4.53n 0
 +                          7.0n 0  7.03n {vdd}  8.0n {vdd}  8.03n 0)
 
-* strikes on the output latches
-* A stored 1 has the charge drawn out of the node, a stored 0 has it pushed in.
-ione1   xone1.s1  0         exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
-ione2   xone2.s2  0         exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
-ione3   xone3.s3  0         exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
-izero1  0         xzero1.s1 exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
-izero2  0         xzero2.s2 exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
-izero3  0         xzero3.s3 exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
+* strikes on the slave latches
+* The strike falls with the clock stopped low, while q{k} is held by its gated
+* inverter. A stored 1 has the charge drawn out of the node, a stored 0 has it
+* pushed in.
+ione1   xone1.q1  0         exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
+ione2   xone2.q2  0         exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
+ione3   xone3.q3  0         exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
+izero1  0         xzero1.q1 exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
+izero2  0         xzero2.q2 exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
+izero3  0         xzero3.q3 exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau_fall})
 
 * analysis, 5 ps maximum step
 .tran 1p 9n 0 5p
@@ -56,12 +58,12 @@ izero3  0         xzero3.s3 exp(0 {i_peak} {t_strike} {tau_rise} {t_strike} {tau
 * other copies of its instance hold the stored value, to avoid counting a
 * failed load as an upset.
 .meas tran copies_flipped min par('
-+ ((v(xone1.s1)  < v(vdd)/2) && (v(xone1.s2)  > v(vdd)/2) && (v(xone1.s3)  > v(vdd)/2)) +
-+ ((v(xone2.s2)  < v(vdd)/2) && (v(xone2.s1)  > v(vdd)/2) && (v(xone2.s3)  > v(vdd)/2)) +
-+ ((v(xone3.s3)  < v(vdd)/2) && (v(xone3.s1)  > v(vdd)/2) && (v(xone3.s2)  > v(vdd)/2)) +
-+ ((v(xzero1.s1) > v(vdd)/2) && (v(xzero1.s2) < v(vdd)/2) && (v(xzero1.s3) < v(vdd)/2)) +
-+ ((v(xzero2.s2) > v(vdd)/2) && (v(xzero2.s1) < v(vdd)/2) && (v(xzero2.s3) < v(vdd)/2)) +
-+ ((v(xzero3.s3) > v(vdd)/2) && (v(xzero3.s1) < v(vdd)/2) && (v(xzero3.s2) < v(vdd)/2))')
++ ((v(xone1.q1)  < v(vdd)/2) && (v(xone1.q2)  > v(vdd)/2) && (v(xone1.q3)  > v(vdd)/2)) +
++ ((v(xone2.q2)  < v(vdd)/2) && (v(xone2.q1)  > v(vdd)/2) && (v(xone2.q3)  > v(vdd)/2)) +
++ ((v(xone3.q3)  < v(vdd)/2) && (v(xone3.q1)  > v(vdd)/2) && (v(xone3.q2)  > v(vdd)/2)) +
++ ((v(xzero1.q1) > v(vdd)/2) && (v(xzero1.q2) < v(vdd)/2) && (v(xzero1.q3) < v(vdd)/2)) +
++ ((v(xzero2.q2) > v(vdd)/2) && (v(xzero2.q1) < v(vdd)/2) && (v(xzero2.q3) < v(vdd)/2)) +
++ ((v(xzero3.q3) > v(vdd)/2) && (v(xzero3.q1) < v(vdd)/2) && (v(xzero3.q2) < v(vdd)/2))')
 + from=6.2n to=6.95n
 .meas tran q_wrong max par('
 + (v(q_one1)  < v(vdd)/2) + (v(q_one2)  < v(vdd)/2) + (v(q_one3)  < v(vdd)/2) +

@@ -16,11 +16,23 @@ MODELS = {
 }
 MAX_INPUTS = 6
 
-FLOATING       = "floating"
-SHORT          = "short"
-WRONG_VALUE    = "wrong value"
-UNDEFINED_GATE = "undefined gate"
-FAULT_ORDER    = {UNDEFINED_GATE: 0, FLOATING: 1, SHORT: 2, WRONG_VALUE: 3}
+FLOATING          = "floating"
+SHORT             = "short"
+WRONG_VALUE       = "wrong value"
+UNDEFINED_GATE    = "undefined gate"
+PULLDOWN_DISABLED = "pull-down conducts while disabled"
+PULLDOWN_AGAINST  = "pull-down conducts against the table"
+PULLDOWN_MISSING  = "pull-down missing"
+PULLUP_DISABLED   = "pull-up conducts while disabled"
+PULLUP_AGAINST    = "pull-up conducts against the table"
+PULLUP_MISSING    = "pull-up missing"
+JOINED_BOTH       = "joined at both levels"
+PARTED_BOTH       = "parted at both levels"
+FAULT_ORDER       = {UNDEFINED_GATE: 0, FLOATING: 1, SHORT: 2, WRONG_VALUE: 3,
+                     PULLDOWN_DISABLED: 4, PULLDOWN_AGAINST: 5, PULLDOWN_MISSING: 6,
+                     PULLUP_DISABLED: 7, PULLUP_AGAINST: 8, PULLUP_MISSING: 9,
+                     JOINED_BOTH: 10, PARTED_BOTH: 11}
+ENABLE_PAIR       = {"enable", "enable bar"}
 
 SPACED_EQUALS = re.compile(r"\s*=\s*")
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*", re.IGNORECASE)
@@ -309,6 +321,38 @@ class Evaluation:
         return "\n".join(lines)
 
 
+@dataclass(frozen=True)
+class GatedEvaluation:
+    circuit: str
+    inputs: tuple      # swept nets, the enable nets last
+    output: str
+    table: int         # output while enabled, bit k for vector k of the stage inputs alone
+    pulldown: int      # swept vectors in which the output is joined to the low supply
+    pullup: int        # swept vectors in which the output is joined to the high supply
+    devices: int
+    misses: tuple
+
+    passed = Evaluation.passed
+    vectors = Evaluation.vectors
+    __str__ = Evaluation.__str__
+
+
+@dataclass(frozen=True)
+class PassEvaluation:
+    circuit: str
+    first: str
+    second: str
+    enable: str
+    enable_bar: str
+    joined: int        # bit c set where the nets are joined with enable at c and enable_bar at !c
+    devices: int
+    misses: tuple
+
+    passed = Evaluation.passed
+    vectors = 2
+    __str__ = Evaluation.__str__
+
+
 def vector_name(inputs, vector):
     if not inputs:
         return "(no inputs)"
@@ -331,20 +375,34 @@ def _input_masks(count):
 # Evaluation
 # -----------------------------------------------------------------------------
 
-def _check_roles(circuit, inputs, output, supplies, inner=False):
+def _check_roles(circuit, inputs, output, supplies, inner=False, enables=()):
     if isinstance(inputs, str):
         raise EvaluationError(f"{circuit.name}: inputs must be a list of pin names, not the string "
                               f"'{inputs}'")
     inputs = tuple(inputs)
-    if len(inputs) > MAX_INPUTS:
-        raise EvaluationError(f"{circuit.name}: {len(inputs)} inputs given, at most {MAX_INPUTS} are "
+    swept = len(inputs) + len({str(name).lower() for _, name in enables})
+    if swept > MAX_INPUTS:
+        counted = " with the enable nets counted" if enables else ""
+        raise EvaluationError(f"{circuit.name}: {swept} inputs given{counted}, at most {MAX_INPUTS} are "
                               f"supported ({1 << MAX_INPUTS} vectors)")
+    _check_supplies(circuit, supplies)
+    named = [("input", name) for name in inputs] + list(enables) + [("output", output)]
+    _check_pins(circuit, named + [("high supply", supplies[0]), ("low supply", supplies[1])], inner)
+    return inputs
+
+
+def _check_supplies(circuit, supplies):
     if isinstance(supplies, str) or len(supplies) != 2:
         raise EvaluationError(f"{circuit.name}: supplies must be a pair (high, low), not {supplies!r}")
+
+
+def _check_pins(circuit, named, inner=False):
+    """Every role names a pin (or, for an inner output, a net) and no pin plays two roles.
+
+    The enable pair is the one exception, because a guard gate or a faulty clock pair has both
+    gates on one net."""
     pins = {pin.lower() for pin in circuit.pins}
     roles = {}
-    named = [("input", name) for name in inputs] + [("output", output), ("high supply", supplies[0]),
-                                                    ("low supply", supplies[1])]
     for role, name in named:
         key = str(name).lower()
         if inner and role == "output":
@@ -353,10 +411,18 @@ def _check_roles(circuit, inputs, output, supplies, inner=False):
         elif key not in pins:
             raise EvaluationError(f"{circuit.name}: {role} {name} is not a pin of the subckt "
                                   f"(pins: {' '.join(circuit.pins)})")
-        if key in roles:
+        if key in roles and {roles[key], role} != ENABLE_PAIR:
             raise EvaluationError(f"{circuit.name}: pin {name} is named as {roles[key]} and as {role}")
         roles[key] = role
-    return inputs
+
+
+def _check_table(circuit, table, vectors):
+    full = (1 << vectors) - 1
+    if isinstance(table, bool) or not isinstance(table, int):
+        raise EvaluationError(f"{circuit.name}: table must be an int, not {type(table).__name__}")
+    if not 0 <= table <= full:
+        raise EvaluationError(f"{circuit.name}: table {table:#x} does not fit {vectors} vectors "
+                              f"(0 to {full:#x})")
 
 
 def evaluate(circuit, inputs, output, table, supplies=("VDD", "VSS")):
@@ -374,12 +440,46 @@ def evaluate_node(circuit, inputs, node, table, supplies=("VDD", "VSS")):
 
 def _evaluate(circuit, inputs, output, table, supplies):
     vectors = 1 << len(inputs)
+    _check_table(circuit, table, vectors)
+    solution = _solve(circuit, list(zip(inputs, _input_masks(len(inputs)))), vectors, supplies, output)
+    output_index = solution.index[output.lower()]
+    value, defined = solution.value[output_index], solution.defined[output_index]
+
+    misses = solution.misses
+    misses.append(((value ^ table) & defined, output_index, WRONG_VALUE))
+    listed = _listed(circuit, solution.keys, misses, lambda vector: vector_name(inputs, vector))
+    return Evaluation(circuit.name, inputs, circuit.net(solution.keys[output_index]), table, value, defined,
+                      circuit.devices, listed)
+
+
+class _Solution(NamedTuple):
+    keys: list
+    index: dict
+    full: int
+    up: list           # vectors in which a net is joined to the high supply or a high input
+    down: list
+    value: list
+    defined: list
+    known: list        # vectors in which every gate of the net's stage is defined
+    fixed: list
+    channels: list     # (a, b, gate, kind) as net indices, gate -1 for a resistor
+    misses: list       # (vector mask, net index, fault)
+
+
+def _conduction(kind, gate, value, defined, full):
+    """Vectors in which a channel conducts, and vectors in which its gate is undefined."""
+    if kind == "r":
+        return full, 0
+    conducts = value[gate] if kind == "n" else defined[gate] & ~value[gate]
+    return conducts, full ^ defined[gate]
+
+
+def _solve(circuit, drives, vectors, supplies, output=None, judged=True):
+    """Values of every net over all vectors at once, with drives as (pin, mask) pairs.
+
+    With judged False the output may float or fight without a miss, so that the caller can apply
+    its own rule to the output's pull-up and pull-down."""
     full = (1 << vectors) - 1
-    if isinstance(table, bool) or not isinstance(table, int):
-        raise EvaluationError(f"{circuit.name}: table must be an int, not {type(table).__name__}")
-    if not 0 <= table <= full:
-        raise EvaluationError(f"{circuit.name}: table {table:#x} does not fit {vectors} vectors "
-                              f"(0 to {full:#x})")
 
     # Net index and terminals
     keys = list(circuit.spelling)
@@ -392,11 +492,12 @@ def _evaluate(circuit, inputs, output, table, supplies):
     up[high] = full
     down[low] = full
     fixed[high] = fixed[low] = True
-    for name, mask in zip(inputs, _input_masks(len(inputs))):
+    for name, mask in drives:
         i = index[name.lower()]
         up[i], down[i], fixed[i] = mask, full ^ mask, True
     value = up[:]
     defined = [full] * size
+    known = [full] * size
 
     # Channels and stage outputs
     channels = []
@@ -407,8 +508,9 @@ def _evaluate(circuit, inputs, output, table, supplies):
         channels.append((index[device.drain], index[device.source], gate, device.kind))
     for resistor in circuit.resistors:
         channels.append((index[resistor.first], index[resistor.second], -1, "r"))
-    output_index = index[output.lower()]
-    checked[output_index] = True
+    output_index = None if output is None else index[output.lower()]
+    if output_index is not None:
+        checked[output_index] = True
 
     # Channel-connected stages
     parent = list(range(size))
@@ -445,46 +547,44 @@ def _evaluate(circuit, inputs, output, table, supplies):
         unknown = 0
         live = []
         for a, b, gate, kind in links:
-            if kind == "r":
-                conducts = full
-            else:
-                unknown |= full ^ defined[gate]
-                conducts = value[gate] if kind == "n" else defined[gate] & ~value[gate]
+            conducts, undefined = _conduction(kind, gate, value, defined, full)
+            unknown |= undefined
             if conducts:
                 live.append((a, b, conducts))
         _settle(live, up, down, fixed)
 
-        known = full ^ unknown
+        stage_known = full ^ unknown
         stage_short = 0
         for i in nets:
             pulled_up, pulled_down = up[i], down[i]
-            value[i] = pulled_up & ~pulled_down & known
-            defined[i] = (pulled_up ^ pulled_down) & known
+            value[i] = pulled_up & ~pulled_down & stage_known
+            defined[i] = (pulled_up ^ pulled_down) & stage_known
+            known[i] = stage_known
             if checked[i]:
-                short = pulled_up & pulled_down & known
+                short = pulled_up & pulled_down & stage_known
                 stage_short |= short
                 misses.append((unknown, i, UNDEFINED_GATE))
-                misses.append((full & ~(pulled_up | pulled_down) & known, i, FLOATING))
-                misses.append((short, i, SHORT))
+                if judged or i != output_index:
+                    misses.append((full & ~(pulled_up | pulled_down) & stage_known, i, FLOATING))
+                    misses.append((short, i, SHORT))
 
         # A crowbar can bypass every stage output (through a stack node), so the other nets are
         # checked for shorts too, in the vectors where no stage output already reports one.
         for i in nets:
             if not checked[i]:
-                misses.append((up[i] & down[i] & known & ~stage_short, i, SHORT))
+                misses.append((up[i] & down[i] & stage_known & ~stage_short, i, SHORT))
 
     for a, b, gate, kind in between_terminals:
-        if kind == "r":
-            conducts, unknown = full, 0
-        else:
-            unknown = full ^ defined[gate]
-            conducts = value[gate] if kind == "n" else defined[gate] & ~value[gate]
+        conducts, unknown = _conduction(kind, gate, value, defined, full)
         fight = (up[a] & down[b]) | (down[a] & up[b])
         misses.append((conducts & fight & ~unknown, a, SHORT))
         misses.append((unknown & fight, a, UNDEFINED_GATE))
 
-    misses.append(((value[output_index] ^ table) & defined[output_index], output_index, WRONG_VALUE))
+    return _Solution(keys, index, full, up, down, value, defined, known, fixed, channels, misses)
 
+
+def _listed(circuit, keys, misses, name):
+    """Misses one by one, in vector order, with name(vector) naming each vector."""
     listed = []
     for mask, net, fault in misses:
         vector = 0
@@ -498,11 +598,9 @@ def _evaluate(circuit, inputs, output, table, supplies):
     result = []
     for vector, net, _, fault in listed:
         if vector not in names:
-            names[vector] = vector_name(inputs, vector)
+            names[vector] = name(vector)
         result.append(Miss(names[vector], circuit.net(keys[net]), fault))
-
-    return Evaluation(circuit.name, inputs, circuit.net(keys[output_index]), table,
-                      value[output_index], defined[output_index], circuit.devices, tuple(result))
+    return tuple(result)
 
 
 def _stage_order(circuit, keys, stages, fixed, find):
@@ -551,3 +649,95 @@ def _settle(links, up, down, fixed):
 
 def check_file(path, inputs, output, table, name=None, supplies=("VDD", "VSS")):
     return evaluate(read_netlist(path, name), inputs, output, table, supplies)
+
+
+# -----------------------------------------------------------------------------
+# Gated and pass stages
+# -----------------------------------------------------------------------------
+
+def evaluate_gated(circuit, inputs, enable, enable_bar, output, table, supplies=("VDD", "VSS")):
+    """Check a gated stage over every vector of its inputs and its enable nets.
+
+    The pull-down must conduct exactly when enable is high and f holds, and the pull-up exactly when
+    enable_bar is low and f does not, where f is the pull-down function. Table is the output while
+    enabled (!f), bit k for input vector k over inputs alone. Enable nets are swept after the inputs,
+    as one input when enable and enable_bar are one net.
+    """
+    enables = [("enable", enable), ("enable bar", enable_bar)]
+    inputs = _check_roles(circuit, inputs, output, supplies, enables=enables)
+    _check_table(circuit, table, 1 << len(inputs))
+    swept = inputs + (enable,)
+    if enable_bar.lower() != enable.lower():
+        swept += (enable_bar,)
+
+    vectors = 1 << len(swept)
+    masks = _input_masks(len(swept))
+    solution = _solve(circuit, list(zip(swept, masks)), vectors, supplies, output, judged=False)
+    full = solution.full
+    output_index = solution.index[output.lower()]
+
+    # Expected drive per swept vector
+    high = 0
+    for vector in range(vectors):
+        high |= (table >> (vector & (1 << len(inputs)) - 1) & 1) << vector
+    enabled = masks[len(inputs)]
+    enabled_bar = full ^ masks[-1]
+    pulldown, pullup = solution.down[output_index], solution.up[output_index]
+
+    misses = solution.misses
+    known = solution.known[output_index]
+    for mask, fault in ((pulldown & ~enabled, PULLDOWN_DISABLED),
+                        (pulldown & enabled & high, PULLDOWN_AGAINST),
+                        (~pulldown & enabled & ~high, PULLDOWN_MISSING),
+                        (pullup & ~enabled_bar, PULLUP_DISABLED),
+                        (pullup & enabled_bar & ~high, PULLUP_AGAINST),
+                        (~pullup & enabled_bar & high, PULLUP_MISSING)):
+        misses.append((mask & known & full, output_index, fault))
+
+    listed = _listed(circuit, solution.keys, misses, lambda vector: vector_name(swept, vector))
+    return GatedEvaluation(circuit.name, swept, circuit.net(solution.keys[output_index]), table, pulldown,
+                           pullup, circuit.devices, listed)
+
+
+def evaluate_pass(circuit, first, second, enable, enable_bar, supplies=("VDD", "VSS")):
+    """Check that a pass stage joins first and second for one level of the clock pair and parts them
+    for the other, with enable at c and enable_bar at !c (both at c when they are one net)."""
+    _check_supplies(circuit, supplies)
+    _check_pins(circuit, [("first", first), ("second", second), ("enable", enable), ("enable bar", enable_bar),
+                          ("high supply", supplies[0]), ("low supply", supplies[1])])
+    drives = [(enable, 0b10)]
+    if enable_bar.lower() != enable.lower():
+        drives.append((enable_bar, 0b01))
+    solution = _solve(circuit, drives, 2, supplies)
+    full = solution.full
+
+    # Conduction, with undefined gates once off and once on
+    surely, maybe = [], []
+    for a, b, gate, kind in solution.channels:
+        conducts, unknown = _conduction(kind, gate, solution.value, solution.defined, full)
+        surely.append((a, b, conducts))
+        maybe.append((a, b, conducts | unknown))
+
+    # Reach from first, never through a supply or a driven pin
+    first_index, second_index = solution.index[first.lower()], solution.index[second.lower()]
+    size = len(solution.keys)
+    reach = []
+    for links in (surely, maybe):
+        marked = [0] * size
+        marked[first_index] = full
+        _settle(links, marked, [0] * size, solution.fixed)
+        reach.append(marked[second_index])
+    joined, unsure = reach[0], reach[1] & ~reach[0]
+
+    misses = solution.misses
+    misses.append((unsure, second_index, UNDEFINED_GATE))
+    if not unsure and joined == full:
+        misses.append((full, second_index, JOINED_BOTH))
+    if not unsure and joined == 0:
+        misses.append((full, second_index, PARTED_BOTH))
+
+    name = lambda vector: " ".join(f"{net}={mask >> vector & 1}" for net, mask in drives)
+    listed = _listed(circuit, solution.keys, misses, name)
+    return PassEvaluation(circuit.name, circuit.net(solution.keys[first_index]),
+                          circuit.net(solution.keys[second_index]), enable, enable_bar, joined,
+                          circuit.devices, listed)

@@ -24,19 +24,19 @@ VIA     = 190       # nm, Via1 edge
 THREE_COPIES = {
     "m1":  (0,    0,    400,  300),
     "m1n": (600,  0,    1000, 300),
-    "s1":  (0,    1000, 400,  1300),
-    "s1n": (0,    1600, 400,  1900),
+    "q1":  (0,    1000, 400,  1300),
+    "q1n": (0,    1600, 400,  1900),
     "m2":  (1400, 0,    1800, 300),
     "m2n": (2000, 0,    2400, 300),
-    "s2":  (530,  1000, 930,  1300),
-    "s2n": (1500, 1600, 1900, 1900),
+    "q2":  (530,  1000, 930,  1300),
+    "q2n": (1500, 1600, 1900, 1900),
     "m3":  (3000, 0,    3400, 300),
     "m3n": (3600, 0,    4000, 300),
-    "s3":  (700,  2300, 1100, 2600),
-    "s3n": (2200, 1600, 2600, 1900),
+    "q3":  (700,  2300, 1100, 2600),
+    "q3n": (2200, 1600, 2600, 1900),
 }
 
-# s1 and s2 on one strip, split by a gate
+# q1 and q2 on one strip, split by a gate
 STRIP = [("Activ", (400, 1000, 530, 1300)), ("GatPoly", (400, 900, 530, 1400))]
 
 # Second Activ of m3, reached only through Via1 and Metal2
@@ -52,15 +52,15 @@ REMOTE_ROUTE = [
 # Both master figures of copy 3 end on the remote Activ of m3. The Activ of m3 itself lies 600 nm
 # from m2n, against 400 nm for the remote one.
 EXPECTED = {
-    ("1-2", "all"):    (530 - 400,                          "s1",  "s2"),
+    ("1-2", "all"):    (530 - 400,                          "q1",  "q2"),
     ("1-2", "master"): (1400 - 1000,                        "m1n", "m2"),
-    ("1-2", "slave"):  (530 - 400,                          "s1",  "s2"),
-    ("1-3", "all"):    (hypot(700 - 400, 2300 - 1900),      "s1n", "s3"),
+    ("1-2", "slave"):  (530 - 400,                          "q1",  "q2"),
+    ("1-3", "all"):    (hypot(700 - 400, 2300 - 1900),      "q1n", "q3"),
     ("1-3", "master"): (hypot(1960 - 1000, 0 - REMOTE[3]),  "m1n", "m3"),
-    ("1-3", "slave"):  (hypot(700 - 400, 2300 - 1900),      "s1n", "s3"),
-    ("2-3", "all"):    (2200 - 1900,                        "s2n", "s3n"),
+    ("1-3", "slave"):  (hypot(700 - 400, 2300 - 1900),      "q1n", "q3"),
+    ("2-3", "all"):    (2200 - 1900,                        "q2n", "q3n"),
     ("2-3", "master"): (0 - REMOTE[3],                      "m2n", "m3"),
-    ("2-3", "slave"):  (2200 - 1900,                        "s2n", "s3n"),
+    ("2-3", "slave"):  (2200 - 1900,                        "q2n", "q3n"),
 }
 
 
@@ -91,8 +91,8 @@ def two_copies(master_gap, slave_gap):
     for net, activ in {
         "m1": (0, 0, 400, 300),
         "m2": (400 + master_gap, 0, 800 + master_gap, 300),
-        "s1": (0, 1000, 400, 1300),
-        "s2": (400 + slave_gap, 1000, 800 + slave_gap, 1300),
+        "q1": (0, 1000, 400, 1300),
+        "q2": (400 + slave_gap, 1000, 800 + slave_gap, 1300),
     }.items():
         drawn, probes[net] = contacted(activ)
         shapes += drawn
@@ -149,15 +149,15 @@ def test_nearer_pair_is_taken_in_either_order(tmp_path, master_gap, slave_gap):
     # COPIES and STORAGE come from the layout source, which must be read and never run.
     source = tmp_path / "cells" / NAME / "layout.py"
     source.parent.mkdir(parents=True)
-    source.write_text('COPIES = (1, 2)\nSTORAGE = {"master": ("m{k}",), "slave": ("s{k}",)}\n'
+    source.write_text('COPIES = (1, 2)\nSTORAGE = {"master": ("m{k}",), "slave": ("q{k}",)}\n'
                       'raise RuntimeError("the layout source was run")\n')
     gds, nets = write_case(tmp_path, *two_copies(master_gap, slave_gap))
 
-    nearer = ("m1", "m2") if master_gap < slave_gap else ("s1", "s2")
+    nearer = ("m1", "m2") if master_gap < slave_gap else ("q1", "q2")
     assert spacing(tmp_path, gds, nets) == in_um({
         ("1-2", "all"):    (min(master_gap, slave_gap), *nearer),
         ("1-2", "master"): (master_gap, "m1", "m2"),
-        ("1-2", "slave"):  (slave_gap, "s1", "s2"),
+        ("1-2", "slave"):  (slave_gap, "q1", "q2"),
     })
 
 
@@ -246,10 +246,10 @@ def test_nets_file_of_another_cell(tmp_path, caplog):
 
 def test_nets_file_without_a_storage_net(tmp_path, caplog):
     shapes, probes = three_copies()
-    del probes["s2n"]
+    del probes["q2n"]
     gds, nets = write_case(tmp_path, shapes, probes)
     assert spacing(tmp_path, gds, nets) is None
-    assert f"no probe for storage net s2n of {NAME}" in caplog.text
+    assert f"no probe for storage net q2n of {NAME}" in caplog.text
 
 
 def test_storage_nets_shorted(tmp_path, caplog):

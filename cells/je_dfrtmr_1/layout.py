@@ -15,6 +15,7 @@ NMOS = 0.50
 PMOS = 0.75
 
 COPIES = (1, 2, 3)
+STORAGE = {"master": ("m{k}", "m{k}n"), "slave": ("q{k}", "q{k}n")}
 
 
 def copy(k):
@@ -42,6 +43,44 @@ VOTER = [Stage("Q", "q1n*q2n + q2n*q3n + q1n*q3n", "FAC", 0.74, 1.12)]
 
 STAGES = copy(1) + copy(2) + copy(3) + VOTER
 
+# Columns of one copy by gate net, a/b for a split column (nMOS gate a, pMOS
+# gate b). Each latch pairs its pass gate with its keeper's enables, and the
+# clock inverters close the row.
+COLUMNS = ("RESET_B", "D", "c{k}n/c{k}p", "c{k}p/c{k}n", "m{k}n", "RESET_B",
+           "m{k}", "c{k}p/c{k}n", "c{k}n/c{k}p", "q{k}n", "RESET_B", "q{k}",
+           "c{k}n", "CLK")
+VOTER_COLUMNS = ("q2n", "q3n", "q1n", "q2n", "q3n")
+
+# net      Metal2 track, counted from the lowest
+TRUNKS = {
+    "D":       0,
+    "RESET_B": 1,
+    "CLK":     2,
+    "q1n":     3,
+    "q3n":     4,
+}
+
+# part     stages, pins, columns, trunks, extra pitch (um), net order seed
+PARTS = [
+    ("copy1", lambda: copy(1),         {"D": "input", "CLK": "input", "RESET_B": "input"},
+     lambda: columns(1),                 ("D", "RESET_B", "CLK", "q1n"),        0.17, 0),
+    ("copy2", lambda: VOTER + copy(2), {"Q": "output"},
+     lambda: VOTER_COLUMNS + columns(2), tuple(TRUNKS),                         0.17, 0),
+    ("copy3", lambda: copy(3),         {},
+     lambda: columns(3),                 ("D", "RESET_B", "CLK", "q3n"),        0.17, 0),
+]
+
+
+def columns(k):
+    return tuple(name.format(k=k) for name in COLUMNS)
+
 
 def build(rules=None):
-    raise NotImplementedError
+    parts = []
+    for name, stages, pins, listed, kept, spread, seed in PARTS:
+        effort = Effort(orders=("listed",), listed=listed(), spreads=(spread,), widenings=3, net_seed=seed,
+                        split=True)
+        trunks = {net: TRUNKS[net] for net in kept}
+        parts.append(device_cell(name, stage_devices(stages()), pins, rules=rules, effort=effort,
+                                 metal2=True, trunks=trunks))
+    return Assembly("je_dfrtmr_1", parts)

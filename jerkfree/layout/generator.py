@@ -43,6 +43,14 @@ class Gate:
     net: str
     nmos: float = None     # width in um, None for no device in that strip
     pmos: float = None
+    pmos_net: str = None   # pMOS gate net of a split column, whose poly is cut between the strips
+
+    @property
+    def split(self):
+        return bool(self.pmos_net) and self.pmos_net != self.net
+
+    def net_of(self, strip):
+        return self.pmos_net if strip == "pmos" and self.split else self.net
 
 
 @dataclass
@@ -222,7 +230,17 @@ class RowCell:
                     top = p_bottom + item.pmos + rule["Gat_c"] if item.pmos else n_top + rule["Gat_c"]
                     bottom = gate_bottom.get(item.x, bottom)
                     top = gate_top.get(item.x, top)
-                    self.box("GatPoly", item.x - rule["Gat_a"] / 2, bottom, item.x + rule["Gat_a"] / 2, top)
+                    half_gate = rule["Gat_a"] / 2
+                    if item.split:
+                        # poly cut in the channel: each half ends Gat.c past its own strip
+                        if not (item.nmos and item.pmos):
+                            raise LayoutError(f"{self.name}: split gate {item.net}/{item.pmos_net} lacks a device")
+                        if p_bottom - n_top - 2 * rule["Gat_c"] < rule["Gat_b"] - 1e-9:
+                            raise LayoutError(f"{self.name}: the channel is too narrow to cut the gate of {item.net}")
+                        self.box("GatPoly", item.x - half_gate, bottom, item.x + half_gate, n_top + rule["Gat_c"])
+                        self.box("GatPoly", item.x - half_gate, p_bottom - rule["Gat_c"], item.x + half_gate, top)
+                        continue
+                    self.box("GatPoly", item.x - half_gate, bottom, item.x + half_gate, top)
                     continue
                 for row in item.n_rows + item.p_rows:
                     y = self.row(row, item.x)

@@ -29,22 +29,110 @@ def _snap(value):
 # Columns from the Euler order
 # -----------------------------------------------------------------------------
 
-def columns(devices):
-    """Slots, gates and breaks, left to right, in the order with the fewest diffusion breaks."""
+def columns(devices, split=False):
+    """Slots, gates and breaks, left to right, in the order with the fewest diffusion breaks.
+    With split, neighbouring columns of one strip each share one column."""
     nmos = [device for device in devices if device.kind == "nmos"]
     pmos = [device for device in devices if device.kind == "pmos"]
     try:
+        if not nmos or not pmos:
+            raise OrderError("a column order needs devices in both strips")
         order = order_columns(nmos, pmos)
     except OrderError as error:
         raise LayoutError(str(error)) from None
+    if split:
+        order = folded(order)
     return _items(order.sequence()), order
 
 
-def joined_columns(groups):
+def folded(order):
+    """Each column with a device in one strip only is merged with a neighbour that has a device
+    in the other strip only. Each strip keeps its order of devices, so no break is added."""
+    merged = []
+    for column in order.columns:
+        last = merged[-1] if merged else None
+        if last is not None and _single(last) and _single(column) and bool(last.nmos) != bool(column.nmos):
+            n_side, p_side = (last, column) if last.nmos else (column, last)
+            merged[-1] = Column(n_side.gate, n_side.nmos, p_side.pmos, n_side.n_nets, p_side.p_nets)
+            continue
+        merged.append(column)
+    return Order(tuple(merged), order.n_breaks, order.p_breaks, order.optimal, order.bound, order.expanded)
+
+
+def listed_columns(devices, names):
+    """Columns in the order that a layout source lists by gate net: "g" for a full column, "a/b"
+    for a split column with the nMOS gated by a and the pMOS by b, "a/" or "/b" for one strip.
+    Each strip takes its devices in the order with the fewest breaks."""
+    wanted = []
+    for position, name in enumerate(names):
+        if not isinstance(name, str) or name.count("/") > 1 or not name.strip("/"):
+            raise LayoutError(f"listed column {position} is not a gate net or a pair a/b: {name!r}")
+        n_gate, _, p_gate = name.partition("/") if "/" in name else (name, "", name)
+        wanted.append((n_gate or None, p_gate or None))
+    placed = {}
+    for kind, side in (("nmos", 0), ("pmos", 1)):
+        pool = [device for device in devices if device.kind == kind]
+        gates = [pair[side] for pair in wanted]
+        listed = sorted(gate for gate in gates if gate)
+        present = sorted(device.gate for device in pool)
+        if listed != present:
+            raise LayoutError(f"the listed {kind} gates {' '.join(listed)} are not the {kind} devices' gates "
+                              f"{' '.join(present)}")
+        placed[kind] = _strip_order(pool, [gate for gate in gates if gate])
+    columns, n_index, p_index = [], 0, 0
+    for n_gate, p_gate in wanted:
+        n_device = n_nets = p_device = p_nets = None
+        if n_gate:
+            n_device, n_nets = placed["nmos"][n_index]
+            n_index += 1
+        if p_gate:
+            p_device, p_nets = placed["pmos"][p_index]
+            p_index += 1
+        columns.append(Column(n_gate or p_gate, n_device, p_device, n_nets, p_nets))
+    order = Order(tuple(columns), strip_breaks([column.n_nets for column in columns]),
+                  strip_breaks([column.p_nets for column in columns]), False, 0, 0)
+    return _items(order.sequence())
+
+
+def _strip_order(pool, gates):
+    """Devices of one strip for a gate sequence, each with its (left, right) nets, fewest breaks."""
+    best = {}
+
+    def search(position, used, end):
+        if position == len(gates):
+            return 0, ()
+        key = (position, used, end)
+        if key in best:
+            return best[key]
+        found = (len(gates) + 1, None)
+        tried = set()
+        for index, device in enumerate(pool):
+            if used >> index & 1 or device.gate != gates[position]:
+                continue
+            for nets in ((device.drain, device.source), (device.source, device.drain)):
+                if (device.gate, nets) in tried:
+                    continue
+                tried.add((device.gate, nets))
+                cost, rest = search(position + 1, used | 1 << index, nets[1])
+                cost += end is not None and nets[0] != end
+                if rest is not None and cost < found[0]:
+                    found = (cost, ((device, nets),) + rest)
+        best[key] = found
+        return found
+
+    _, chosen = search(0, 0, None)
+    return list(chosen)
+
+
+def _single(column):
+    return (column.nmos is None) != (column.pmos is None)
+
+
+def joined_columns(groups, split=False):
     """Each stage in its own Euler order, stages side by side, sharing a slot where the nets agree."""
     parts = []
     for group in groups:
-        part = columns(group)[0]
+        part = columns(group, split)[0]
         if parts and _same_slot(parts[-1][-1], _flipped(part)[0]) and not _same_slot(parts[-1][-1], part[0]):
             part = _flipped(part)
         parts.append(part)
@@ -101,7 +189,7 @@ def _inverter(group):
     return [Slot("VSS", "VDD"), Gate(nmos.gate, nmos.width, pmos.width), Slot(nmos.drain, nmos.drain)]
 
 
-def shuffled_orders(devices, count, seed=1):
+def shuffled_orders(devices, count, seed=1, split=False):
     """Other column orders of the same columns, built greedily with seeded tie-breaks. The Euler
     search finds the fewest breaks but only one order, and the order decides which nets have to
     cross, so these give the router more to try."""
@@ -136,7 +224,7 @@ def shuffled_orders(devices, count, seed=1):
         n_breaks = strip_breaks([column.n_nets for column in placed])
         p_breaks = strip_breaks([column.p_nets for column in placed])
         orders.append((n_breaks + p_breaks, len(orders), Order(tuple(placed), n_breaks, p_breaks, False, 0, 0)))
-    return [_items(order.sequence()) for _, _, order in sorted(orders)[:count]]
+    return [_items((folded(order) if split else order).sequence()) for _, _, order in sorted(orders)[:count]]
 
 
 def _ends(device, flip):
@@ -145,10 +233,16 @@ def _ends(device, flip):
     return (device.source, device.drain) if flip else (device.drain, device.source)
 
 
+def _copied(item):
+    if isinstance(item, Slot):
+        return Slot(item.nmos, item.pmos)
+    if isinstance(item, Gate):
+        return Gate(item.net, item.nmos, item.pmos, item.pmos_net)
+    return Break()
+
+
 def _flipped(items):
-    return [Slot(item.nmos, item.pmos) if isinstance(item, Slot) else
-            Gate(item.net, item.nmos, item.pmos) if isinstance(item, Gate) else Break()
-            for item in reversed(items)]
+    return [_copied(item) for item in reversed(items)]
 
 
 def _same_slot(a, b):
@@ -172,8 +266,9 @@ def _items(sequence):
         else:
             items.append(Slot(n_nets[0] if n_nets else None, p_nets[0] if p_nets else None))
         if right is not None:
-            items.append(Gate(right.gate, right.nmos.width if right.nmos else None,
-                              right.pmos.width if right.pmos else None))
+            split = right.nmos and right.pmos and right.pmos.gate != right.nmos.gate
+            items.append(Gate(right.nmos.gate if right.nmos else right.gate, right.nmos.width if right.nmos else None,
+                              right.pmos.width if right.pmos else None, right.pmos.gate if split else None))
     return items
 
 
@@ -200,9 +295,10 @@ def _mark_contacts(items, devices, pins):
 # -----------------------------------------------------------------------------
 
 class _Problem:
-    def __init__(self, cell, devices, pins, metal2=False, trunks=None):
+    def __init__(self, cell, devices, pins, metal2=False, trunks=None, outer=False):
         self.cell = cell
         self.metal2 = metal2
+        self.outer = outer          # gates may also be contacted under and over the strips
         self.trunks = dict(trunks or {})
         self.rules = cell.rules
         self.template = cell.template
@@ -278,13 +374,16 @@ class _Problem:
                 merged.append(x)
         return merged
 
-    def upper(self, rows):
-        """Metal2 along the given rows, with Via1 pads that meet the enclosure rules."""
+    def upper(self, rows, xs=()):
+        """Metal2 along the given rows, and up and down the site columns between them, with Via1
+        pads that meet the enclosure rules."""
         if not self.metal2:
             return None
         rule = self.rules
         cut = rule["V1_a"] / 2
-        return Upper(rows=frozenset(rows), half=rule["Mn_a"] / 2, cut=cut,
+        pitch = self.template.site_width
+        columns = frozenset(index for index, x in enumerate(xs) if abs(x / pitch - round(x / pitch)) < 1e-6)
+        return Upper(rows=frozenset(rows), half=rule["Mn_a"] / 2, cut=cut, columns=columns,
                      metal1=(_snap(cut + rule["V1_c1"]), _snap(cut + rule["V1_c"] + 0.0049)),
                      metal2=(_snap(cut + rule["M2_c1"]), _snap(cut + rule["Mn_c"] + 0.0024)))
 
@@ -341,7 +440,7 @@ class _Problem:
         self.bridged = {}
         for i in range(len(gates) - 1):
             a, b = gates[i], gates[i + 1]
-            if a.net == b.net:
+            if a.net == b.net and not a.split and not b.split:
                 box = (a.x - half_gate, self.channel - pad, b.x + half_gate, self.channel + pad)
                 shapes.append(Shape("GatPoly", box, a.net))
                 for gate in (a, b):
@@ -355,13 +454,15 @@ class _Problem:
         above = template.well_tap[0] - rule["Gat_d"] - half_gate
         bottoms = [self.n_top - g.nmos - rule["Gat_c"] if g.nmos else self.p_bottom - rule["Gat_c"] for g in gates]
         tops = [self.p_bottom + g.pmos + rule["Gat_c"] if g.pmos else self.n_top + rule["Gat_c"] for g in gates]
-        clear = {below: lambda k: bottoms[k] >= below + half_gate + rule["Gat_b"] - 1e-6,
-                 above: lambda k: tops[k] <= above - half_gate - rule["Gat_b"] + 1e-6}
+        # a split gate keeps both tracks free for the contact pads of its halves
+        clear = {below: lambda k: not gates[k].split and bottoms[k] >= below + half_gate + rule["Gat_b"] - 1e-6,
+                 above: lambda k: not gates[k].split and tops[k] <= above - half_gate - rule["Gat_b"] + 1e-6}
         taken = {below: [], above: []}
         pieces = []
         by_net = {}
         for i, gate in enumerate(gates):
-            by_net.setdefault(gate.net, []).append(i)
+            if not gate.split:
+                by_net.setdefault(gate.net, []).append(i)
         for net, members in by_net.items():
             heads = sorted({find(i) for i in members}, key=lambda root: min(k for k in members if find(k) == root))
             spans = [[k for k in members if find(k) == root] for root in heads]
@@ -430,6 +531,43 @@ class _Problem:
                            for metal in (along, across)]
         return candidates
 
+    def half_candidates(self, gate, strip, column_of, ys):
+        """Contacts on one half of a split gate, beyond its own strip: under the nMOS strip or over
+        the pMOS strip, because the channel holds only the cut between the two halves."""
+        rule, template = self.rules, self.template
+        c, pad, h, cap, half_gate = self.contact, self.pad, self.half, self.cap, rule["Gat_a"] / 2
+        gx = gate.x
+        if strip == "nmos":
+            end = self.n_top - gate.nmos
+            low = template.substrate_tap[1] + max(rule["Gat_d"] + pad, rule["Cnt_e"] + c)
+            high = end - max(rule["Gat_d"] + pad, rule["Cnt_e"] + c)
+            reach = lambda y: (y - pad, max(y + pad, end - rule["Gat_c"]))
+        else:
+            end = self.p_bottom + gate.pmos
+            low = end + max(rule["Gat_d"] + pad, rule["Cnt_e"] + c)
+            high = template.well_tap[0] - max(rule["Gat_d"] + pad, rule["Cnt_e"] + c)
+            reach = lambda y: (min(y - pad, end + rule["Gat_c"]), y + pad)
+        offsets = list(self.gate_offsets())
+        step, pitch = offsets[2], template.site_width
+        for k in range(int((gx - step) / pitch), int((gx + step) / pitch) + 2):
+            if abs(k * pitch - gx) <= step + 1e-6:
+                offsets.append(_snap(k * pitch - gx))
+        net = gate.net_of(strip)
+        candidates = []
+        for row, y in enumerate(ys):
+            if not low - 1e-6 <= y <= high + 1e-6:
+                continue
+            for offset in offsets:
+                x = _snap(gx + offset)
+                # one box from the pad to the end of the half, so that no notch is left between them
+                bottom, top = reach(y)
+                poly = (Shape("GatPoly", (min(x - pad, gx - half_gate), bottom, max(x + pad, gx + half_gate), top), net),)
+                contact = Shape("Cont", (x - c, y - c, x + c, y + c), None)
+                along = Shape("Metal1", (x - h, y - cap, x + h, y + cap), None)
+                across = Shape("Metal1", (x - cap, y - h, x + cap, y + h), None)
+                candidates += [Candidate((column_of(x), row), poly + (contact, metal), "gate") for metal in (along, across)]
+        return candidates
+
     def pin_candidates(self, columns, rows, ys, xs):
         pitch = self.template.site_width
         landing = self.landing
@@ -475,7 +613,7 @@ class _Problem:
                 raise LayoutError(f"{self.cell.name}: trunks of {rails[row + len(ys)]} and {net} share track {track}")
             rails[row + len(ys)] = net
             self.trunk_rows[net] = row
-        grid = Grid(xs, ys, self.half, rails, self.upper([ys.index(y) for y in tracks]))
+        grid = Grid(xs, ys, self.half, rails, self.upper([ys.index(y) for y in tracks], xs))
         self.ys, self.xs = ys, xs
 
         terminals = {}
@@ -486,10 +624,29 @@ class _Problem:
         spacing = Spacing(self.rules)
         channel = ys.index(_snap(self.channel))
         for group in groups:
+            if gates[group[0]].split:
+                gate = gates[group[0]]
+                for strip in ("nmos", "pmos"):
+                    net = gate.net_of(strip)
+                    found = []
+                    for candidate in self.half_candidates(gate, strip, column_of, ys):
+                        shapes = [Shape(shape.layer, shape.box, net) for shape in candidate.shapes]
+                        if all(spacing.clear(shape, other) for shape in shapes for other in fixed):
+                            found.append(candidate)
+                    if not found:
+                        raise LayoutError(f"{self.cell.name}: no place for a contact on the {strip} half of "
+                                          f"split gate {gate.name} ({net})")
+                    terminals.setdefault(net, []).append(Terminal(f"{gate.name}{strip[0]} gate", found))
+                continue
             net = gates[group[0]].net
             found = []
             for index in group:
-                for candidate in self.gate_candidates(index, gates[index], column_of, channel, ys):
+                outer = []
+                if self.outer:
+                    for strip in ("nmos", "pmos"):
+                        if getattr(gates[index], strip):
+                            outer += self.half_candidates(gates[index], strip, column_of, ys)
+                for candidate in self.gate_candidates(index, gates[index], column_of, channel, ys) + outer:
                     shapes = [Shape(shape.layer, shape.box, net) for shape in candidate.shapes]
                     if all(spacing.clear(shape, other) for shape in shapes for other in fixed):
                         found.append(candidate)
@@ -543,11 +700,12 @@ class _Problem:
         for net, row in self.trunk_rows.items():
             y = self.ys[row]
             shapes.append(Shape("Metal2", (-1.0, y - half, right + 1.0, y + half), net))
-        by_x = {round(gate.x, 4): gate.net for gate in gates}
+        by_x = {round(gate.x, 4): gate for gate in gates}
         for drawn in self.cell.cell.shapes(self.cell.layers["GatPoly"]).each():
             b = drawn.bbox()
-            net = by_x.get(round((b.left + b.right) / 2 * DBU, 4))
-            if net is not None:
+            gate = by_x.get(round((b.left + b.right) / 2 * DBU, 4))
+            if gate is not None:
+                net = gate.net_of("pmos" if (b.bottom + b.top) / 2 * DBU > template.nwell_bottom else "nmos")
                 shapes.append(Shape("GatPoly", (b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU), net))
         return shapes
 
@@ -559,8 +717,11 @@ def _trunks(problem, routed):
         if net not in routed.shapes:
             continue                # a track kept free for a net of the next part of the cell
         y = problem.ys[row]
+        # a route leaves its trunk by a Via1 or by Metal2 down or up a site column
         vias = [(shape.box[0] + shape.box[2]) / 2 for shape in routed.shapes.get(net, [])
-                if shape.layer == "Via1" and abs((shape.box[1] + shape.box[3]) / 2 - y) < 1e-6]
+                if (shape.layer == "Via1" and abs((shape.box[1] + shape.box[3]) / 2 - y) < 1e-6)
+                or (shape.layer == "Metal2" and shape.box[3] - shape.box[1] > 2 * half + 1e-6
+                    and shape.box[1] - 1e-6 <= y <= shape.box[3] + 1e-6)]
         if not vias:
             raise LayoutError(f"{problem.cell.name}: trunk of {net} has no Via1, so it joins nothing")
         routed.trunks[net] = (_snap(min(vias) - pad), y - half, _snap(max(vias) + pad), y + half)
@@ -678,7 +839,7 @@ def _draw(cell, routed, pins, poly):
 # Entry point
 # -----------------------------------------------------------------------------
 
-ORDERS = ("combined", "stages", "inverters at ends", "shuffled")
+ORDERS = ("combined", "stages", "inverters at ends", "shuffled", "listed")
 SHUFFLED = 8                        # seeded column orders tried after the others
 
 
@@ -692,6 +853,8 @@ class Effort:
     seed: int = 1
     history: float = HISTORY    # um added for good to a spot fought over, each round
     net_seed: int = 0           # 0 routes the nets with most terminals first
+    split: bool = False         # columns of one strip each may share a split column
+    listed: tuple = ()          # column order by gate nets, for the order "listed"
 
 
 def network_cell(name, stages, function, rules=None, effort=Effort()):
@@ -722,9 +885,11 @@ def device_cell(name, groups, pins, rules=None, effort=Effort(), metal2=False, t
             raise LayoutError(f"{name}: pin {pin} reaches no device")
     if trunks and not metal2:
         raise LayoutError(f"{name}: trunks need Metal2")
-    makers = {"combined": lambda: [columns(devices)[0]], "stages": lambda: [joined_columns(groups)],
+    makers = {"listed": lambda: [listed_columns(devices, effort.listed)],
+              "combined": lambda: [columns(devices, effort.split)[0]],
+              "stages": lambda: [joined_columns(groups, effort.split)],
               "inverters at ends": lambda: inverters_at_ends(groups),
-              "shuffled": lambda: shuffled_orders(devices, effort.shuffled, effort.seed)}
+              "shuffled": lambda: shuffled_orders(devices, effort.shuffled, effort.seed, effort.split)}
     layouts = [(order, sequence) for order in effort.orders for sequence in makers[order]()]
     failure = LayoutError(f"{name}: no column order to try")
     for spread in effort.spreads:
@@ -752,8 +917,7 @@ def device_cell(name, groups, pins, rules=None, effort=Effort(), metal2=False, t
 
 def _attempt(name, sequence, devices, pins, rules, spread, room, metal2=False, effort=Effort(), trunks=None):
     """One layout of one column order: (cell, None), or (None, the error that stopped it)."""
-    items = [Slot(i.nmos, i.pmos) if isinstance(i, Slot) else
-             Gate(i.net, i.nmos, i.pmos) if isinstance(i, Gate) else Break() for i in sequence]
+    items = [_copied(item) for item in sequence]
     slot_items = [item for item in items if isinstance(item, Slot)]
     for index, extra in room.items():
         slot_items[index].extra = extra
@@ -763,7 +927,7 @@ def _attempt(name, sequence, devices, pins, rules, spread, room, metal2=False, e
     rule = cell.rules
     right = max(cell.x.values()) + rule["Cnt_a"] / 2 + rule["Cnt_c"] + rule["Act_b"] / 2
     right = cell.template.sites(right) * cell.template.site_width
-    problem = _Problem(cell, devices, pins, metal2, trunks)
+    problem = _Problem(cell, devices, pins, metal2, trunks, effort.split)
     grid, nets, fixed = problem.build(items, right)
     spacing = Spacing(rule)
     try:

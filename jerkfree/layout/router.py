@@ -148,6 +148,7 @@ class Upper:
     cut: float                 # half the Via1 side
     metal1: tuple              # half sizes (x, y) of the Metal1 pad of a via
     metal2: tuple              # half sizes (x, y) of the Metal2 pad of a via
+    columns: frozenset = frozenset()    # column indices where Metal2 may also run from row to row
 
 
 class Grid:
@@ -160,6 +161,7 @@ class Grid:
         self.rails = dict(rails or {})        # row index: net
         self.upper = upper
         self.count = len(self.ys)
+        self.upper_rows = sorted(upper.rows) if upper else []
 
     def nodes(self):
         for column in range(len(self.xs)):
@@ -195,6 +197,12 @@ class Grid:
             other = (column, row + self.count) if row < self.count else (column, row - self.count)
             if self._exists(other):
                 yield other
+            if row >= self.count and column in self.upper.columns:
+                rows = self.upper_rows
+                at = rows.index(row - self.count)
+                for step in (-1, 1):
+                    if 0 <= at + step < len(rows):
+                        yield (column, rows[at + step] + self.count)
 
     def is_via(self, a, b):
         return a[0] == b[0] and abs(a[1] - b[1]) == self.count

@@ -21,7 +21,7 @@ from ..rules import LAYERS
 log = logging.getLogger("jerkfree.study.spacing")
 
 COPIES  = (1, 2, 3)
-STORAGE = {"master": ("m{k}", "m{k}n"), "slave": ("s{k}", "s{k}n")}
+STORAGE = {"master": ("m{k}", "m{k}n"), "slave": ("q{k}", "q{k}n")}
 ALL     = "all"
 
 # lower layer, upper layer
