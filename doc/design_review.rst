@@ -202,8 +202,8 @@ concern is built yet, so each row gives the rule that part must follow and the e
      - A binding testbench flips each copy in turn at both stored values. Q must stay correct, and in
        je_dftmrv_1 the flipped copy must be restored at the next clock edge with DE = 0.
      - For je_dfrtmr_1 the testbench dfrtmr_upset (rows upset_applied and upset_masked), which strikes
-       each copy's output latch at both stored values on the extracted netlist. je_dftmrv_1 step and
-       the critical-charge step for the rest.
+       each copy's slave node q1, q2 or q3 at both stored values on the extracted netlist. je_dftmrv_1
+       step and the critical-charge step for the rest.
      - In place for je_dfrtmr_1. Open as ``open:cell:je_dftmrv_1`` and ``open:study:critical-charge``.
    * - R2-2
      - In Liberty the filters are plain buffers (Y = A), so buffer removal or timing repair in a user's
@@ -302,3 +302,61 @@ it.
      - A floor of 0.1 ps on the search stop, with unit tests at 0 and at +-0.05 ps.
      - Unit tests of the sequential characteriser.
      - Not built yet. Open as ``open:review:DR-21``.
+
+
+5. Findings on the sequential redesign
+======================================
+
+je_dfrtmr_1 was redrawn with master-slave copies, split columns and gated and pass stages. The
+findings of the review of that change are listed below with the test or run that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR-22
+     - A capture testbench that changes D half a period after each rising edge and compares Q after
+       the next rising edge passes a flop that races at the falling edge, because that flop takes the
+       new D half a period early and still agrees. Comparing after the falling edge fails a correct
+       flop instead.
+     - high
+     - D changes at the 50 % point of each falling CLK ramp. Q and the slave nodes q1, q2 and q3 are
+       sampled with CLK settled low just before each rising edge, against the D loaded at the previous
+       rising edge. One planted racing copy is recorded with wrong above 0.
+     - Testbench dfrtmr_capture, row capture_slow_clock, at both corners on the extracted netlist.
+       The planted copy (a master that opens early) gave wrong = 1 at both corners on the hand
+       schematic, as doc/dfrtmr_upset.rst records.
+     - In place.
+   * - DR-23
+     - The redraw was numbered step 5 while the filed issues call combinational characterisation
+       step 5, so the sequential step could start on the NAND-latch cell and characterise a cell about
+       to be discarded.
+     - medium
+     - One numbering. The redraw is step 4b and lands before steps 5 to 7.
+     - Order of the steps. The master-slave cell lands before any characterisation.
+     - In place.
+   * - DR-24
+     - With D on the diffusion of a master pass gate, the three master nodes are joined through the D
+       net while CLK is low, and one 120 fC strike on a master node can push D and the other two
+       copies. LVS, the upset testbench and per-copy critical charge would all miss it.
+     - medium
+     - D enters each copy at a gate, through a NAND of D and RESET_B ahead of the master pass gate.
+     - tests/test_dfrtmr_schematic.py walks the hand schematic and fails if D, CLK or RESET_B reaches
+       a source or drain, or if two copies share a net. A planted copy with D on the pass gate and one
+       with a shared clock inverter must both fail it.
+     - In place.
+   * - DR-25
+     - Setup, hold and recovery probes that pass once Q switches pass when two copies have switched,
+       so the written constraint is the second copy's and one more upset flips Q.
+     - medium
+     - A probe passes only when Q and all three slave nodes reach the expected level, Q within its
+       10 % push-out. The removal rule reads the same nodes.
+     - Search tests of the sequential characteriser.
+     - Not built yet. Open as ``open:review:DR-25``.
+

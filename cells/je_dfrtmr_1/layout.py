@@ -51,23 +51,26 @@ COLUMNS = ("RESET_B", "D", "c{k}n/c{k}p", "c{k}p/c{k}n", "m{k}n", "RESET_B",
            "c{k}n", "CLK")
 VOTER_COLUMNS = ("q2n", "q3n", "q1n", "q2n", "q3n")
 
-# net      Metal2 track, counted from the lowest
-TRUNKS = {
-    "D":       0,
-    "RESET_B": 1,
-    "CLK":     2,
-    "q1n":     3,
-    "q3n":     4,
-}
+# Metal2 tracks, counted from the lowest. D, RESET_B and CLK cross the second
+# copy, and q1n and q3n end at the voter. A trunk that ends inside a part
+# holds its track only from the side it comes from, which leaves the rest of
+# the track, and room for the pins, to that part's own routes.
+TRACKS = {"D": 0, "RESET_B": 1, "CLK": 2, "q1n": 3, "q3n": 4}
+
+
+def trunks(side, **ends):
+    shared = {net: (TRACKS[net], side) if side else TRACKS[net] for net in ("D", "RESET_B", "CLK")}
+    return {**shared, **{net: (TRACKS[net], end) for net, end in ends.items()}}
+
 
 # part     stages, pins, columns, trunks, extra pitch (um), net order seed
 PARTS = [
     ("copy1", lambda: copy(1),         {"D": "input", "CLK": "input", "RESET_B": "input"},
-     lambda: columns(1),                 ("D", "RESET_B", "CLK", "q1n"),        0.17, 0),
+     lambda: columns(1),                 trunks("right", q1n="right"),             0.15, 1),
     ("copy2", lambda: VOTER + copy(2), {"Q": "output"},
-     lambda: VOTER_COLUMNS + columns(2), tuple(TRUNKS),                         0.17, 0),
+     lambda: VOTER_COLUMNS + columns(2), trunks(None, q1n="left", q3n="right"),   0.17, 10),
     ("copy3", lambda: copy(3),         {},
-     lambda: columns(3),                 ("D", "RESET_B", "CLK", "q3n"),        0.17, 0),
+     lambda: columns(3),                 trunks("left", q3n="left"),               0.15, 1),
 ]
 
 
@@ -77,10 +80,9 @@ def columns(k):
 
 def build(rules=None):
     parts = []
-    for name, stages, pins, listed, kept, spread, seed in PARTS:
-        effort = Effort(orders=("listed",), listed=listed(), spreads=(spread,), widenings=3, net_seed=seed,
+    for name, stages, pins, listed, trunks, spread, seed in PARTS:
+        effort = Effort(orders=("listed",), listed=listed(), spreads=(spread,), widenings=4, net_seed=seed,
                         split=True)
-        trunks = {net: TRUNKS[net] for net in kept}
         parts.append(device_cell(name, stage_devices(stages()), pins, rules=rules, effort=effort,
                                  metal2=True, trunks=trunks))
     return Assembly("je_dfrtmr_1", parts)

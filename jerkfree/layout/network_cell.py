@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+import math
 import random
 
 from ..networks.euler import Column, Order, OrderError, order_columns, strip_breaks
@@ -62,66 +63,75 @@ def folded(order):
 def listed_columns(devices, names):
     """Columns in the order that a layout source lists by gate net: "g" for a full column, "a/b"
     for a split column with the nMOS gated by a and the pMOS by b, "a/" or "/b" for one strip.
-    Each strip takes its devices in the order with the fewest breaks."""
+    The devices are taken in the order with the fewest breaks, and where two orders tie, with
+    the fewest columns whose two devices reach one net from opposite sides."""
+    if isinstance(names, str):
+        raise LayoutError(f"listed columns must be a sequence of gate nets, not {names!r}")
     wanted = []
     for position, name in enumerate(names):
         if not isinstance(name, str) or name.count("/") > 1 or not name.strip("/"):
             raise LayoutError(f"listed column {position} is not a gate net or a pair a/b: {name!r}")
         n_gate, _, p_gate = name.partition("/") if "/" in name else (name, "", name)
         wanted.append((n_gate or None, p_gate or None))
-    placed = {}
+    pools = {}
     for kind, side in (("nmos", 0), ("pmos", 1)):
-        pool = [device for device in devices if device.kind == kind]
-        gates = [pair[side] for pair in wanted]
-        listed = sorted(gate for gate in gates if gate)
-        present = sorted(device.gate for device in pool)
+        pools[kind] = [device for device in devices if device.kind == kind]
+        listed = sorted(pair[side] for pair in wanted if pair[side])
+        present = sorted(device.gate for device in pools[kind])
         if listed != present:
             raise LayoutError(f"the listed {kind} gates {' '.join(listed)} are not the {kind} devices' gates "
                               f"{' '.join(present)}")
-        placed[kind] = _strip_order(pool, [gate for gate in gates if gate])
-    columns, n_index, p_index = [], 0, 0
-    for n_gate, p_gate in wanted:
-        n_device = n_nets = p_device = p_nets = None
-        if n_gate:
-            n_device, n_nets = placed["nmos"][n_index]
-            n_index += 1
-        if p_gate:
-            p_device, p_nets = placed["pmos"][p_index]
-            p_index += 1
-        columns.append(Column(n_gate or p_gate, n_device, p_device, n_nets, p_nets))
+    columns = _listed_search(wanted, pools["nmos"], pools["pmos"])
     order = Order(tuple(columns), strip_breaks([column.n_nets for column in columns]),
                   strip_breaks([column.p_nets for column in columns]), False, 0, 0)
     return _items(order.sequence())
 
 
-def _strip_order(pool, gates):
-    """Devices of one strip for a gate sequence, each with its (left, right) nets, fewest breaks."""
+def _listed_search(wanted, nmos, pmos):
     best = {}
 
-    def search(position, used, end):
-        if position == len(gates):
-            return 0, ()
-        key = (position, used, end)
-        if key in best:
-            return best[key]
-        found = (len(gates) + 1, None)
-        tried = set()
+    def options(pool, gate, used):
+        if gate is None:
+            return [(None, None, used)]
+        found, seen = [], set()
         for index, device in enumerate(pool):
-            if used >> index & 1 or device.gate != gates[position]:
+            if used >> index & 1 or device.gate != gate:
                 continue
             for nets in ((device.drain, device.source), (device.source, device.drain)):
-                if (device.gate, nets) in tried:
-                    continue
-                tried.add((device.gate, nets))
-                cost, rest = search(position + 1, used | 1 << index, nets[1])
-                cost += end is not None and nets[0] != end
-                if rest is not None and cost < found[0]:
-                    found = (cost, ((device, nets),) + rest)
+                if (nets, device.width) not in seen:
+                    seen.add((nets, device.width))
+                    found.append((device, nets, used | 1 << index))
+        return found
+
+    def search(position, n_used, p_used, n_end, p_end):
+        if position == len(wanted):
+            return 0, ()
+        key = (position, n_used, p_used, n_end, p_end)
+        if key in best:
+            return best[key]
+        n_gate, p_gate = wanted[position]
+        found = (math.inf, None)
+        for n_device, n_nets, n_next in options(nmos, n_gate, n_used):
+            for p_device, p_nets, p_next in options(pmos, p_gate, p_used):
+                cost = 0.0
+                if n_nets:
+                    cost += n_end is not None and n_nets[0] != n_end
+                if p_nets:
+                    cost += p_end is not None and p_nets[0] != p_end
+                if n_nets and p_nets and (n_nets[0] == p_nets[1] or n_nets[1] == p_nets[0]) and p_nets[0] != p_nets[1]:
+                    cost += 0.01
+                rest_cost, rest = search(position + 1, n_next, p_next, n_nets[1] if n_nets else n_end,
+                                         p_nets[1] if p_nets else p_end)
+                if rest is not None and cost + rest_cost < found[0]:
+                    column = Column(n_gate or p_gate, n_device, p_device, n_nets, p_nets)
+                    found = (cost + rest_cost, (column,) + rest)
         best[key] = found
         return found
 
-    _, chosen = search(0, 0, None)
-    return list(chosen)
+    _, columns = search(0, 0, 0, None, None)
+    if columns is None:
+        raise LayoutError("the listed columns hold no order of the devices")
+    return list(columns)
 
 
 def _single(column):
@@ -151,7 +161,7 @@ def _join(parts):
     return items
 
 
-def inverters_at_ends(groups, count=4):
+def inverters_at_ends(groups, count=4, split=False):
     """Input inverters at the row ends, each beside a gate that it drives: the stages go in a
     column order whose end columns read the inverted nets. Up to two inverters."""
     inverters = _inverters(groups)
@@ -160,7 +170,7 @@ def inverters_at_ends(groups, count=4):
         return []
     outputs = [group[0].drain for group in inverters]
     found = []
-    for body in [columns(core)[0]] + shuffled_orders(core, SHUFFLED * 8):
+    for body in [columns(core, split)[0]] + shuffled_orders(core, SHUFFLED * 8, split=split):
         gates = [item.net for item in body if isinstance(item, Gate)]
         for ends in (outputs, outputs[::-1]):
             if gates[0] != ends[0] or (len(ends) == 2 and gates[-1] != ends[-1]):
@@ -395,6 +405,11 @@ class _Problem:
         need = db.Region(db.Box(_um(box[0]), _um(box[1]), _um(box[2]), _um(box[3])))
         return (need - self.activ).is_empty()
 
+    def _clear_of_activ(self, box, space):
+        grown = db.Region(db.Box(_um(box[0] - space) + 1, _um(box[1] - space) + 1,
+                                 _um(box[2] + space) - 1, _um(box[3] + space) - 1))
+        return (grown & self.activ).is_empty()
+
     def contact_candidates(self, x, column, rows, ys, strip):
         candidates = []
         for row in rows:
@@ -561,7 +576,11 @@ class _Problem:
                 x = _snap(gx + offset)
                 # one box from the pad to the end of the half, so that no notch is left between them
                 bottom, top = reach(y)
-                poly = (Shape("GatPoly", (min(x - pad, gx - half_gate), bottom, max(x + pad, gx + half_gate), top), net),)
+                box = (min(x - pad, gx - half_gate), bottom, max(x + pad, gx + half_gate), top)
+                # a pad must keep Gat.d from every diffusion, a wider neighbour's included
+                if not self._clear_of_activ(box, rule["Gat_d"]):
+                    continue
+                poly = (Shape("GatPoly", box, net),)
                 contact = Shape("Cont", (x - c, y - c, x + c, y + c), None)
                 along = Shape("Metal1", (x - h, y - cap, x + h, y + cap), None)
                 across = Shape("Metal1", (x - cap, y - h, x + cap, y + h), None)
@@ -603,9 +622,14 @@ class _Problem:
         signal_rows = [row for row in range(1, len(ys) - 1)]
         rails = {0: "VSS", len(ys) - 1: "VDD"}
         tracks = self.tracks()
-        self.trunk_rows = {}
+        self.trunk_rows, self.trunk_reach, spans = {}, {}, {}
         for net, track in self.trunks.items():
-            if not 0 <= track < len(tracks):
+            if isinstance(track, tuple) and len(track) != 2:
+                raise LayoutError(f"{self.cell.name}: trunk of {net} is {track!r}, not a track or (track, side)")
+            track, side = track if isinstance(track, tuple) else (track, None)
+            if side not in (None, "left", "right"):
+                raise LayoutError(f"{self.cell.name}: trunk of {net} enters from {side!r}, not left or right")
+            if not isinstance(track, int) or not 0 <= track < len(tracks):
                 raise LayoutError(f"{self.cell.name}: trunk of {net} is on Metal2 track {track}, "
                                   f"but the row holds tracks 0 to {len(tracks) - 1}")
             row = ys.index(tracks[track])
@@ -613,7 +637,12 @@ class _Problem:
                 raise LayoutError(f"{self.cell.name}: trunks of {rails[row + len(ys)]} and {net} share track {track}")
             rails[row + len(ys)] = net
             self.trunk_rows[net] = row
-        grid = Grid(xs, ys, self.half, rails, self.upper([ys.index(y) for y in tracks], xs))
+            if side:
+                # a trunk that ends in this cell owns its track only from its edge to past its last terminal
+                reach = self.terminal_reach(items, net, side)
+                self.trunk_reach[net] = (-1.0, reach) if side == "left" else (reach, right + 1.0)
+                spans[row + len(ys)] = ((0, column_of(reach)) if side == "left" else (column_of(reach), len(xs) - 1))
+        grid = Grid(xs, ys, self.half, rails, self.upper([ys.index(y) for y in tracks], xs), spans)
         self.ys, self.xs = ys, xs
 
         terminals = {}
@@ -689,6 +718,14 @@ class _Problem:
             nets.append(Net(name, found, rail))
         return grid, nets, fixed
 
+    def terminal_reach(self, items, net, side, margin=1.0):
+        """x past the farthest gate or diffusion of net from the side that its trunk comes from."""
+        found = [item.x for item in items if isinstance(item, Gate) and net in (item.net_of("nmos"), item.net_of("pmos"))]
+        found += [item.x for item in items if isinstance(item, Slot) and net in (item.nmos, item.pmos)]
+        if not found:
+            raise LayoutError(f"{self.cell.name}: trunk of {net} ends in this cell, which has no device on it")
+        return _snap(max(found) + margin) if side == "left" else _snap(min(found) - margin)
+
     def fixed(self, gates, right):
         """Rails, the gates as drawn and the poly bridges: shapes that every route must keep clear of."""
         template = self.template
@@ -699,7 +736,8 @@ class _Problem:
         half = self.rules["Mn_a"] / 2
         for net, row in self.trunk_rows.items():
             y = self.ys[row]
-            shapes.append(Shape("Metal2", (-1.0, y - half, right + 1.0, y + half), net))
+            low, high = self.trunk_reach.get(net, (-1.0, right + 1.0))
+            shapes.append(Shape("Metal2", (low, y - half, high, y + half), net))
         by_x = {round(gate.x, 4): gate for gate in gates}
         for drawn in self.cell.cell.shapes(self.cell.layers["GatPoly"]).each():
             b = drawn.bbox()
@@ -722,6 +760,8 @@ def _trunks(problem, routed):
                 if (shape.layer == "Via1" and abs((shape.box[1] + shape.box[3]) / 2 - y) < 1e-6)
                 or (shape.layer == "Metal2" and shape.box[3] - shape.box[1] > 2 * half + 1e-6
                     and shape.box[1] - 1e-6 <= y <= shape.box[3] + 1e-6)]
+        low, high = problem.trunk_reach.get(net, (-math.inf, math.inf))
+        vias = [x for x in vias if low <= x <= high]
         if not vias:
             raise LayoutError(f"{problem.cell.name}: trunk of {net} has no Via1, so it joins nothing")
         routed.trunks[net] = (_snap(min(vias) - pad), y - half, _snap(max(vias) + pad), y + half)
@@ -839,7 +879,8 @@ def _draw(cell, routed, pins, poly):
 # Entry point
 # -----------------------------------------------------------------------------
 
-ORDERS = ("combined", "stages", "inverters at ends", "shuffled", "listed")
+ORDERS = ("combined", "stages", "inverters at ends", "shuffled")
+KNOWN_ORDERS = ORDERS + ("listed",)         # listed only when a layout source names its columns
 SHUFFLED = 8                        # seeded column orders tried after the others
 
 
@@ -877,8 +918,8 @@ def device_cell(name, groups, pins, rules=None, effort=Effort(), metal2=False, t
     lacks the net, so that abutted cells can share it."""
     devices = [device for group in groups for device in group]
     for order in effort.orders:
-        if order not in ORDERS:
-            raise LayoutError(f"{name}: unknown column order '{order}', expected one of {', '.join(ORDERS)}")
+        if order not in KNOWN_ORDERS:
+            raise LayoutError(f"{name}: unknown column order '{order}', expected one of {', '.join(KNOWN_ORDERS)}")
     nets = {net for device in devices for net in (device.gate, device.drain, device.source)}
     for pin in pins:
         if pin not in nets:
@@ -888,7 +929,7 @@ def device_cell(name, groups, pins, rules=None, effort=Effort(), metal2=False, t
     makers = {"listed": lambda: [listed_columns(devices, effort.listed)],
               "combined": lambda: [columns(devices, effort.split)[0]],
               "stages": lambda: [joined_columns(groups, effort.split)],
-              "inverters at ends": lambda: inverters_at_ends(groups),
+              "inverters at ends": lambda: inverters_at_ends(groups, split=effort.split),
               "shuffled": lambda: shuffled_orders(devices, effort.shuffled, effort.seed, effort.split)}
     layouts = [(order, sequence) for order in effort.orders for sequence in makers[order]()]
     failure = LayoutError(f"{name}: no column order to try")

@@ -154,14 +154,23 @@ class Upper:
 class Grid:
     """Routing nodes (column, row). Rows from len(ys) on are the Metal2 rows over the same ys."""
 
-    def __init__(self, xs, ys, half_width, rails=None, upper=None):
+    def __init__(self, xs, ys, half_width, rails=None, upper=None, spans=None):
         self.xs = list(xs)
         self.ys = list(ys)
         self.half = half_width
         self.rails = dict(rails or {})        # row index: net
+        self.spans = dict(spans or {})        # row index: (first, last) column that the net owns, else all
         self.upper = upper
         self.count = len(self.ys)
         self.upper_rows = sorted(upper.rows) if upper else []
+
+    def owner(self, node):
+        """Net that owns a node of a rail or trunk row, or None."""
+        net = self.rails.get(node[1])
+        span = self.spans.get(node[1])
+        if net is None or (span and not span[0] <= node[0] <= span[1]):
+            return None
+        return net
 
     def nodes(self):
         for column in range(len(self.xs)):
@@ -190,7 +199,10 @@ class Grid:
         for other in ((column - 1, row), (column + 1, row), (column, row - 1), (column, row + 1)):
             if not self._exists(other) or (other[1] >= self.count) != (row >= self.count):
                 continue
-            if other[1] in self.rails and other[1] == row:
+            # Metal2 goes up and down only where the site columns let it, below
+            if row >= self.count and other[0] == column and self.upper.columns:
+                continue
+            if other[1] == row and self.owner(other) is not None and self.owner(node) is not None:
                 continue
             yield other
         if self.upper:
@@ -375,7 +387,7 @@ class Router:
                     path.append(state[0])
                 return path[::-1], cost
             for other in self.grid.neighbours(node):
-                owner = self.grid.rails.get(other[1])
+                owner = self.grid.owner(other)
                 if owner is not None and owner != net:
                     continue
                 item = self.edge[(node, other) if node < other else (other, node)]
@@ -413,7 +425,8 @@ class Router:
         landed = set()
         waiting = list(net.terminals)
         if net.rail is not None:
-            tree = {(column, net.rail) for column in range(len(self.grid.xs))}
+            tree = {(column, net.rail) for column in range(len(self.grid.xs))
+                    if self.grid.owner((column, net.rail)) == name}
         else:
             waiting.sort(key=lambda terminal: (_is_pin(terminal), len(terminal.candidates)))
             first = waiting.pop(0)
@@ -434,7 +447,7 @@ class Router:
                     price = self._landing_price(name, candidate, landed)
                     if price is None:
                         continue
-                    owner = self.grid.rails.get(candidate.node[1])
+                    owner = self.grid.owner(candidate.node)
                     if owner is not None and owner != name:
                         continue
                     if candidate.node not in targets or price < targets[candidate.node][0]:
