@@ -18,9 +18,10 @@ in its status.
 The findings of the design review of the architecture are listed below with the test or run that
 covers each one. So far the rule table, the layout generator with its Metal1 and Metal2 router,
 je_maji3_fac_1, je_maji3_facpd_1, je_maji3_bdd_1, je_maj3_1, je_voterr_1 with its flag testbench,
-je_dfrtmr_1 with its upset testbench and storage-spacing study, the LEF writer, the network generator
-with its switch-level evaluator, the truth-table step, the sign-off configuration and the faults
-maj3_inner_cut, voter_half_pd_w, voterr_parity_flag and dfrtmr_swap_pins exist.
+je_dfrtmr_1 with its upset and capture testbenches and storage-spacing study, split columns with
+gated and pass stages, the LEF writer, the network generator with its switch-level evaluator, the
+truth-table step, the sign-off configuration and the faults maj3_inner_cut, voter_half_pd_w,
+voterr_parity_flag and dfrtmr_swap_pins exist.
 
 .. list-table::
    :header-rows: 1

@@ -66,9 +66,9 @@ Q is one inverting majority stage on q1n, q2n and q3n, so Q = maj(q1, q2, q3). T
 the polarity of Q. While the clock is stopped low the slave holds the state of the copy on q{k}
 and q{k}n, and the master follows D.
 
-The figures in this document were simulated on the hand schematic
-``cells/je_dfrtmr_1/je_dfrtmr_1.spice``. The layout of the master-slave cell is being drawn, and
-the runs on the extracted layout follow when it is done.
+The binding figures are those of signoff on the netlist that ``signoff extract`` writes from the
+94-site layout (section 5). The critical charge, the plants of section 6 and the first runs of
+section 5 were simulated on the hand schematic ``cells/je_dfrtmr_1/je_dfrtmr_1.spice``.
 
 
 2. Upset testbench
@@ -278,8 +278,29 @@ time after the strike.
 5. Results
 ==========
 
-Each testbench was run on the hand schematic at both corners of the specification with the command
-below, where BENCH and CORNER stand for the values in the table.
+Signoff runs both testbenches on the extracted netlist of the layout at both corners. The run below
+was made with ``signoff run signoff/jerkfree.toml --only drc,lvs,pex,lef,original,abutment,spec,goals``
+on 2026-12-20, ending at 15:17 UTC, on the layout of 94 sites, and every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 22
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - dfrtmr_upset.copies_flipped
+     - 6
+     - 6
+   * - dfrtmr_upset.q_wrong
+     - 0
+     - 0
+   * - dfrtmr_capture.wrong
+     - 0
+     - 0
+
+Before the layout existed, each testbench was run on the hand schematic at both corners with the
+command below, where BENCH and CORNER stand for the values in the table.
 
 .. code-block:: sh
 

@@ -94,28 +94,66 @@ does not depend on the machine. A network that no attempt completes is an error 
 that still clashes, and no layout is written.
 
 
-4. Metal2 and cells in parts
+4. Split columns and clocked stages
+==================================
+
+A layout source may declare two stage kinds beside the static ``Stage``. A ``Gated`` stage is a
+static stage with one more device in series on each side, next to the output, the nMOS gated by
+``enable`` and the pMOS by ``enable_bar``. A ``Pass`` stage is an nMOS and a pMOS in parallel
+between two nets, gated by ``enable`` and ``enable_bar``. A declaration that cannot be built is
+refused with the file and line that made it.
+
+Most of these devices have no partner of the same gate net in the other strip, so a column may be
+split: its nMOS and pMOS carry different gate nets, and the poly is cut in the channel, each half
+ending Gat.c past its own strip. The channel is too low for a gate contact between the two halves,
+so each half is contacted from its own side, under the nMOS strip or over the pMOS strip. A pad
+there must keep Gat.d from every diffusion, a wider neighbour's included. With ``Effort(split=True)``
+a column with a device in one strip only is merged with a neighbour that has one in the other strip
+only, which keeps the device order of each strip and so adds no break, and full gates may also be
+contacted under and over the strips. A combinational cell leaves ``split`` off and is drawn as
+before. A test compares the five combinational cells with the layouts built before split columns
+existed.
+
+A layout source can also name its column order by gate net, "g" for a full column and "a/b" for a
+split column with nMOS gate a and pMOS gate b. The devices are then taken in the order with the
+fewest breaks and, among equal ones, with the fewest columns whose two devices reach one net from
+opposite sides.
+
+
+5. Metal2 and cells in parts
 ============================
 
 A cell whose layout source asks for Metal2 is routed on Metal1 and on seven horizontal Metal2 tracks,
 joined by Via1. The tracks are a Metal2 pitch (0.42 um) apart, from the lowest Via1 whose Metal1 pad
 keeps the wide spacing M1.e to the VSS rail (y = 0.55 um) to the highest that keeps it to the VDD rail
-(y = 3.07 um). A Via1 gets a Metal1 pad of 0.29 um by 0.21 um and a Metal2 pad of 0.29 um by 0.20 um,
-which meet V1.c, V1.c1, M2.c and M2.c1 with their endcaps left and right. Metal2 pieces under 0.144 um2
-(M2.d) are lengthened like Metal1 ones. A block router reaches a pin by a vertical Metal2 track, so
-every pin keeps a strip from its pad to the top or the bottom cell edge free of the cell's own Metal2.
-The LEF states every Metal2 shape as an obstruction.
+(y = 3.07 um). Metal2 may also run up and down the site columns (x on the 0.48 um grid) from one
+track to the next, which is the direction of Metal2 in the kit's rows. A Via1 gets a Metal1 pad of
+0.29 um by 0.21 um and a Metal2 pad of 0.29 um by 0.20 um, which meet V1.c, V1.c1, M2.c and M2.c1
+with their endcaps left and right. Metal2 pieces under 0.144 um2 (M2.d) are lengthened like Metal1
+ones. A block router reaches a pin by a vertical Metal2 track, so every pin keeps a strip from its
+pad to the top or the bottom cell edge free of the cell's own Metal2. The LEF states every Metal2
+shape as an obstruction.
 
-A trunk gives one net a Metal2 track of its own across the whole cell. The net reaches it by Via1
-wherever its routes need, and the trunk is drawn from its first Via1 to its last. A cell that lacks the
-net keeps the track free all the same. Cells routed with the same trunks can then be abutted, and one
-Metal2 wire from the first Via1 in any of them to the last joins them. ``jerkfree.layout.assembly``
-does this, so a cell too large to route at once is routed in parts.
+A trunk gives one net a Metal2 track of its own. The net reaches it by Via1 wherever its routes need,
+and the trunk is drawn from its first Via1 to its last. A cell that lacks the net keeps the track
+free all the same. A trunk that ends inside a cell is declared with the side it comes from, and then
+holds its track only from that edge to 1 um past the farthest gate or diffusion of its net, which
+leaves the rest of the track to the cell's own routes and its pins. Cells routed with the same
+trunks can be abutted, and one Metal2 wire from the first Via1 in any of them to the last joins
+them. ``jerkfree.layout.assembly`` does this, so a cell too large to route at once is routed in
+parts.
 
-je_dfrtmr_1 is routed in three parts: the first copy with the pins D, CLK and RESET_B, the second copy
-with the voter and the pin Q, and the third copy. Its trunks are listed below. The slave node of the
-second copy stays inside its part. The trunk of s3 never reaches the first copy, so that part routes on
-track 2 as well.
+je_dfrtmr_1 is routed in three parts: the first copy with the pins D, CLK and RESET_B, the voter
+and the second copy with the pin Q, and the third copy. Each copy is listed by its layout source as
+the 14 columns below, with k the copy number. The pass gate of each latch sits beside its keeper's
+enable devices, and the clock inverters close the row.
+
+.. code-block:: text
+
+   RESET_B  D  ckn/ckp  ckp/ckn  mkn  RESET_B  mk  ckp/ckn  ckn/ckp  qkn  RESET_B  qk  ckn  CLK
+
+Its trunks are listed below. D, RESET_B and CLK cross the second part, and enter the first and the
+third part from the side of the second. q1n and q3n end at the voter.
 
 .. list-table::
    :header-rows: 1
@@ -126,39 +164,41 @@ track 2 as well.
      - y (um)
      - joins
    * - D
+     - 0
+     - 0.55
+     - the three copies
+   * - RESET_B
      - 1
      - 0.97
      - the three copies
-   * - s3
+   * - CLK
      - 2
      - 1.39
-     - third copy to the voter
-   * - RESET_B
+     - the three copies
+   * - q1n
      - 3
      - 1.81
-     - the three copies
-   * - s1
+     - first copy to the voter
+   * - q3n
      - 4
      - 2.23
-     - first copy to the voter
-   * - CLK
-     - 5
-     - 2.65
-     - the three copies
+     - third copy to the voter
 
-Each part is searched like a combinational cell, and its layout source names the extra pitch, the net
-order seed and the history cost that routed it. Searches run outside the build, over two stage orders,
-net order seeds 0 to 11 and history costs of 0.3 and 1.0 um, found no part that routes at 0 um extra
-pitch and a few seeds that route at 0.085 um. At that pitch the parts are 34, 43 and 34 sites, which
-makes the cell 111 sites against the 94 of its kit composite. The area goal is not met and stays open
-in ``signoff/pending``.
+Each part names its extra pitch and net order seed, which a search outside the build found over
+net order seeds 0 to 20 and extra pitches of 0.13 to 0.17 um. The first and the third copy route at
+0.15 um in 27 sites each. The second part routes only at 0.17 um, with three slots widened, in 40
+sites, because three trunks cross it whole and its voter adds five columns and the pin Q. The cell
+is 94 sites, which is the 94 of its kit composite and exactly its area goal. When every trunk held
+its track over the whole part, the smallest layouts found were 30 sites for the first copy and 28
+for the third.
 
 
-5. Results
+6. Results
 ==========
 
-The cells below were laid out by ``python -m jerkfree.layout`` in the run of ``make`` on 2026-12-20
-at the commit that adds je_dfrtmr_1. The kit composite is the same function built from sg13g2_stdcell
+The cells below were laid out by ``python -m jerkfree.layout`` in the runs of ``make`` on
+2026-12-20. The combinational cells are unchanged since the commit that added the first je_dfrtmr_1,
+and je_dfrtmr_1 is the master-slave cell of section 5. The kit composite is the same function built from sg13g2_stdcell
 cells.
 
 .. list-table::
@@ -202,11 +242,11 @@ cells.
      - 33
      - stages side by side, 0.17 um extra pitch, five widenings on four slots
    * - je_dfrtmr_1
-     - NAND latches, inverters, FAC voter
-     - 111
-     - 201.398
+     - master-slave copies, FAC voter
      - 94
-     - three parts with Metal2 trunks, each at 0.085 um extra pitch
+     - 170.554
+     - 94
+     - three parts with Metal2 trunks, at 0.15, 0.17 and 0.15 um extra pitch
 
 je_maj3_1 was 9 sites with the hand placement that it replaces. In the Euler order of je_maji3_bdd_1 the
 routes of the inverted inputs A_n and B_n cross the bridge nodes of the network, and no attempt of the

@@ -21,9 +21,9 @@ layout source, which is parsed and not run. They are listed below.
    * - latch
      - storage nets
    * - master
-     - ``m{k}a``, ``m{k}s``, ``m{k}r``, ``m{k}b`` (the two input latches)
+     - ``m{k}``, ``m{k}n`` (the master latch)
    * - slave
-     - ``s{k}``, ``s{k}n`` (the output latch)
+     - ``q{k}``, ``q{k}n`` (the slave latch, which holds the state while the clock is low)
 
 A storage diffusion is any source/drain diffusion that a storage net reaches, whichever device it
 belongs to.
@@ -53,8 +53,10 @@ are worked out in the test, and each of these failures.
 3. Results
 ==========
 
-The figures below are from ``make spacing`` run on 2026-12-20 at 11:03 UTC on the 111-site layout of
-je_dfrtmr_1 (three parts: first copy, second copy with the voter, third copy).
+The figures below are from ``make spacing`` run on 2026-12-20 at 15:19 UTC on the 94-site layout of
+je_dfrtmr_1. The parts are placed left to right as the first copy, the voter with the second copy,
+and the third copy, and each copy runs from its master latch on the left to its slave latch and its
+clock inverters on the right.
 
 .. list-table::
    :header-rows: 1
@@ -66,41 +68,41 @@ je_dfrtmr_1 (three parts: first copy, second copy with the voter, third copy).
      - between
    * - 1-2
      - all
-     - 3.039
-     - ``s1``, ``m2b``
+     - 9.530
+     - ``q1n``, ``m2``
    * - 1-2
      - master
-     - 6.868
-     - ``m1r``, ``m2b``
+     - 13.390
+     - ``m1n``, ``m2``
    * - 1-2
      - slave
-     - 12.001
-     - ``s1``, ``s2n``
+     - 15.140
+     - ``q1n``, ``q2``
    * - 1-3
      - all
-     - 23.623
-     - ``s1``, ``m3b``
+     - 23.870
+     - ``q1n``, ``m3``
    * - 1-3
      - master
-     - 27.487
-     - ``m1r``, ``m3b``
+     - 27.730
+     - ``m1n``, ``m3``
    * - 1-3
      - slave
-     - 32.631
-     - ``s1``, ``s3n``
+     - 28.430
+     - ``q1n``, ``q3``
    * - 2-3
      - all
-     - 7.999
-     - ``s2``, ``m3b``
+     - 4.820
+     - ``q2n``, ``m3``
    * - 2-3
      - master
-     - 11.856
-     - ``m2r``, ``m3b``
+     - 8.860
+     - ``m2n``, ``m3``
    * - 2-3
      - slave
-     - 16.996
-     - ``s2``, ``s3n``
+     - 9.380
+     - ``q2n``, ``q3``
 
-The nearest pair is the output latch of the first copy and the data-input latch of the second, 3.039
-um apart across the clock inverters of the first copy. The voter lies between the second and the
-third copy, which puts them 7.999 um apart.
+The nearest pair is the slave latch of the second copy and the master latch of the third, 4.820 um
+apart across the clock inverters of the second copy. The first and the second copy are 9.530 um
+apart, because the voter lies between them.

@@ -19,7 +19,7 @@ The cells built so far are listed below beside the same function built from kit 
 | je_maji3_bdd_1 | the same function, BDD network, 16 transistors with two input inverters | A B C Y | 11 | 19.958 | 13 |
 | je_maj3_1 | Y = A&B \| B&C \| A&C, FAC stage and output inverter | A B C Y | 8 | 14.515 | 13 |
 | je_voterr_1 | Y = A&B \| B&C \| A&C, ERR = (A^B) \| (B^C) | A B C Y ERR | 30 | 54.432 | 33 |
-| je_dfrtmr_1 | three rising-edge D flip-flops with active-low reset, Q their majority | CLK D RESET_B Q | 111 | 201.398 | 94 |
+| je_dfrtmr_1 | three rising-edge D flip-flops with active-low reset, Q their majority | CLK D RESET_B Q | 94 | 170.55 | 94 |
 
 Each cell has a schematic written by hand (`cells/CELL/CELL.spice`, in the kit's CDL style) and a
 separate layout source (`cells/CELL/layout.py`). The layout source of a combinational cell names its
@@ -34,12 +34,16 @@ The disagreement flag of je_voterr_1 is held by the testbench `benches/voterr_fl
 corners: ERR must reach 0.9 VDD in the six rows where one input disagrees and stay within 0.1 VDD of
 ground at 000 and 111.
 
-je_dfrtmr_1 is over its area goal of 94 sites, which stays open in `signoff/pending`. Each copy is a
-flip-flop of three NAND latches with its own clock inverters, and the copies share no inner net. The
-testbench `benches/dfrtmr_upset.sp` strikes the output latch of one copy at a time with 120 fC, at
-both stored values, and Q must not cross VDD/2 (`doc/dfrtmr_upset.rst`). The cell uses Metal2 inside,
-which its LEF states as obstruction, and every pin keeps a Metal2-free way to the top or the bottom
-edge. `make spacing` measures the distance between the storage diffusions of the three copies
+Each copy of je_dfrtmr_1 is a master-slave flop of 28 transistors with its own clock inverters, and
+the copies share no inner net. D enters each copy through a NAND with RESET_B ahead of the master
+pass gate, so D, CLK and RESET_B reach only gates. Q is one inverting majority stage on the three
+inverted slave nodes. The layout uses split columns, whose nMOS and pMOS carry different gate nets,
+and Metal2 inside, which its LEF states as obstruction. Every pin keeps a Metal2-free way to the top
+or the bottom edge. The testbench `benches/dfrtmr_upset.sp` strikes the slave node of one copy at a
+time with 120 fC, at both stored values, and Q must not cross VDD/2. The testbench
+`benches/dfrtmr_capture.sp` clocks the cell with the kit's fastest and slowest input transition and
+counts samples in which Q or a copy differs from the loaded D (`doc/dfrtmr_upset.rst`). `make
+spacing` measures the distance between the storage diffusions of the three copies
 (`doc/storage_spacing.rst`).
 
 ## 2. Use
