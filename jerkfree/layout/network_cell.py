@@ -89,6 +89,7 @@ def listed_columns(devices, names):
 
 def _listed_search(wanted, nmos, pmos):
     best = {}
+    break_cost = len(wanted) + 1
 
     def options(pool, gate, used):
         if gate is None:
@@ -113,13 +114,14 @@ def _listed_search(wanted, nmos, pmos):
         found = (math.inf, None)
         for n_device, n_nets, n_next in options(nmos, n_gate, n_used):
             for p_device, p_nets, p_next in options(pmos, p_gate, p_used):
-                cost = 0.0
+                # a break outweighs any count of crossed columns
+                cost = 0
                 if n_nets:
-                    cost += n_end is not None and n_nets[0] != n_end
+                    cost += break_cost * (n_end is not None and n_nets[0] != n_end)
                 if p_nets:
-                    cost += p_end is not None and p_nets[0] != p_end
+                    cost += break_cost * (p_end is not None and p_nets[0] != p_end)
                 if n_nets and p_nets and (n_nets[0] == p_nets[1] or n_nets[1] == p_nets[0]) and p_nets[0] != p_nets[1]:
-                    cost += 0.01
+                    cost += 1
                 rest_cost, rest = search(position + 1, n_next, p_next, n_nets[1] if n_nets else n_end,
                                          p_nets[1] if p_nets else p_end)
                 if rest is not None and cost + rest_cost < found[0]:
