@@ -659,11 +659,7 @@ class _Problem:
                 gate = gates[group[0]]
                 for strip in ("nmos", "pmos"):
                     net = gate.net_of(strip)
-                    found = []
-                    for candidate in self.half_candidates(gate, strip, column_of, ys):
-                        shapes = [Shape(shape.layer, shape.box, net) for shape in candidate.shapes]
-                        if all(spacing.clear(shape, other) for shape in shapes for other in fixed):
-                            found.append(candidate)
+                    found = _clear_candidates(self.half_candidates(gate, strip, column_of, ys), net, fixed, spacing)
                     if not found:
                         raise LayoutError(f"{self.cell.name}: no place for a contact on the {strip} half of "
                                           f"split gate {gate.name} ({net})")
@@ -677,10 +673,8 @@ class _Problem:
                     for strip in ("nmos", "pmos"):
                         if getattr(gates[index], strip):
                             outer += self.half_candidates(gates[index], strip, column_of, ys)
-                for candidate in self.gate_candidates(index, gates[index], column_of, channel, ys) + outer:
-                    shapes = [Shape(shape.layer, shape.box, net) for shape in candidate.shapes]
-                    if all(spacing.clear(shape, other) for shape in shapes for other in fixed):
-                        found.append(candidate)
+                found += _clear_candidates(self.gate_candidates(index, gates[index], column_of, channel, ys) + outer,
+                                           net, fixed, spacing)
             if not found:
                 raise LayoutError(f"{self.cell.name}: no place for a contact on the gates of {net} "
                                   f"({', '.join(gates[i].name for i in group)})")
@@ -748,6 +742,16 @@ class _Problem:
                 net = gate.net_of("pmos" if (b.bottom + b.top) / 2 * DBU > template.nwell_bottom else "nmos")
                 shapes.append(Shape("GatPoly", (b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU), net))
         return shapes
+
+
+def _clear_candidates(candidates, net, fixed, spacing):
+    """Landing places of a net that keep clear of every fixed shape."""
+    found = []
+    for candidate in candidates:
+        shapes = [Shape(shape.layer, shape.box, net) for shape in candidate.shapes]
+        if all(spacing.clear(shape, other) for shape in shapes for other in fixed):
+            found.append(candidate)
+    return found
 
 
 def _trunks(problem, routed):

@@ -47,18 +47,23 @@ def _check_width(where, role, width):
 
 
 @dataclass(frozen=True)
-class Stage:
+class _Declared:
+    """A stage that remembers the layout source line that declared it."""
+    where: str = field(default="", compare=False, repr=False, kw_only=True)
+
+    def __post_init__(self):
+        if not self.where:
+            object.__setattr__(self, "where", _declared_at())
+
+
+@dataclass(frozen=True)
+class Stage(_Declared):
     """One static CMOS stage: output is low while the pull-down expression is true."""
     output: str
     pulldown: str           # the study's syntax: !a*b+c
     method: str = "FAC"
     nmos: float = 0.74      # um
     pmos: float = 1.12
-    where: str = field(default="", compare=False, repr=False, kw_only=True)
-
-    def __post_init__(self):
-        if not self.where:
-            object.__setattr__(self, "where", _declared_at())
 
     def check(self):
         """Refuses a garbled declaration, naming the line that made it."""
@@ -107,7 +112,7 @@ class Gated(Stage):
 
 
 @dataclass(frozen=True)
-class Pass:
+class Pass(_Declared):
     """An nMOS and a pMOS in parallel between two nets, gated by a clock pair: the nets are
     joined while enable is high and enable_bar low."""
     first: str
@@ -116,11 +121,6 @@ class Pass:
     enable_bar: str
     nmos: float = 0.74
     pmos: float = 1.12
-    where: str = field(default="", compare=False, repr=False, kw_only=True)
-
-    def __post_init__(self):
-        if not self.where:
-            object.__setattr__(self, "where", _declared_at())
 
     def check(self):
         """Refuses a garbled declaration, naming the line that made it."""
