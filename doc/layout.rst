@@ -184,8 +184,9 @@ third part from the side of the second. q1n and q3n end at the voter.
      - 2.23
      - third copy to the voter
 
-Each part names its extra pitch and net order seed, which a search outside the build found over
-net order seeds 0 to 20 and extra pitches of 0.13 to 0.17 um. The first and the third copy route at
+Each part names its extra pitch and net order seed, which a search outside the build found. It
+tried net order seeds 0 to 9 at 0.13, 0.15 and 0.17 um for the first and the third copy, and seeds
+0 to 20 at 0.15 and 0.17 um for the second part, with up to four slots widened. The first and the third copy route at
 0.15 um in 27 sites each. The second part routes only at 0.17 um, with three slots widened, in 40
 sites, because three trunks cross it whole and its voter adds five columns and the pin Q. The cell
 is 94 sites, which is the 94 of its kit composite and exactly its area goal. When every trunk held
