@@ -2,12 +2,11 @@
 # network_cell.py    Combinational cells laid out from their networks
 # -----------------------------------------------------------------------------
 
+import math
+import random
 from dataclasses import dataclass
 
 import klayout.db as db
-
-import math
-import random
 
 from ..networks.euler import Column, Order, OrderError, order_columns, strip_breaks
 from ..networks.network import SUPPLIES
@@ -521,19 +520,31 @@ class _Problem:
                           gate.net)]
         return []
 
-    def gate_candidates(self, index, gate, column_of, row, ys):
-        rule = self.rules
-        gx, y = gate.x, ys[row]
-        c, pad, h, cap, half_gate = self.contact, self.pad, self.half, self.cap, rule["Gat_a"] / 2
-        bridge = self.bridged.get(index)
-        candidates = []
-        # site columns within reach let an input pin sit on its own gate contact
+    def contact_offsets(self, gx):
+        """Gate contact offsets from a gate at gx. Site columns within reach let an input pin sit
+        on its own gate contact."""
         offsets = list(self.gate_offsets())
         step, pitch = offsets[2], self.template.site_width
         for k in range(int((gx - step) / pitch), int((gx + step) / pitch) + 2):
             if abs(k * pitch - gx) <= step + 1e-6:
                 offsets.append(_snap(k * pitch - gx))
-        for offset in offsets:
+        return offsets
+
+    def contact_shapes(self, x, y):
+        """Cont on a gate pad and its Metal1, along and across."""
+        c, h, cap = self.contact, self.half, self.cap
+        contact = Shape("Cont", (x - c, y - c, x + c, y + c), None)
+        along = Shape("Metal1", (x - h, y - cap, x + h, y + cap), None)
+        across = Shape("Metal1", (x - cap, y - h, x + cap, y + h), None)
+        return contact, (along, across)
+
+    def gate_candidates(self, index, gate, column_of, row, ys):
+        rule = self.rules
+        gx, y = gate.x, ys[row]
+        c, pad, half_gate = self.contact, self.pad, rule["Gat_a"] / 2
+        bridge = self.bridged.get(index)
+        candidates = []
+        for offset in self.contact_offsets(gx):
             x = _snap(gx + offset)
             if bridge and bridge[0] + c + rule["Cnt_d"] - 1e-6 <= x <= bridge[2] - c - rule["Cnt_d"] + 1e-6:
                 poly = [Shape("GatPoly", bridge, gate.net)]
@@ -541,34 +552,27 @@ class _Problem:
                 poly = [Shape("GatPoly", (min(x - pad, gx - half_gate), y - pad, max(x + pad, gx + half_gate), y + pad),
                               gate.net)]
             poly += self._reach_channel(gate)
-            contact = Shape("Cont", (x - c, y - c, x + c, y + c), None)
-            along = Shape("Metal1", (x - h, y - cap, x + h, y + cap), None)
-            across = Shape("Metal1", (x - cap, y - h, x + cap, y + h), None)
-            candidates += [Candidate((column_of(x), row), tuple(poly) + (contact, metal), "gate")
-                           for metal in (along, across)]
+            contact, metals = self.contact_shapes(x, y)
+            candidates += [Candidate((column_of(x), row), tuple(poly) + (contact, metal), "gate") for metal in metals]
         return candidates
 
     def half_candidates(self, gate, strip, column_of, ys):
-        """Contacts on one half of a split gate, beyond its own strip: under the nMOS strip or over
-        the pMOS strip, because the channel holds only the cut between the two halves."""
+        """Contacts on the nMOS or pMOS part of a gate beyond its own strip, under the nMOS strip or
+        over the pMOS strip. A split gate is contacted only there, because the channel holds only
+        the cut between its two halves."""
         rule, template = self.rules, self.template
-        c, pad, h, cap, half_gate = self.contact, self.pad, self.half, self.cap, rule["Gat_a"] / 2
+        pad, half_gate = self.pad, rule["Gat_a"] / 2
+        clear = max(rule["Gat_d"] + pad, rule["Cnt_e"] + self.contact)     # pad centre from any Activ
         gx = gate.x
         if strip == "nmos":
             end = self.n_top - gate.nmos
-            low = template.substrate_tap[1] + max(rule["Gat_d"] + pad, rule["Cnt_e"] + c)
-            high = end - max(rule["Gat_d"] + pad, rule["Cnt_e"] + c)
+            low, high = template.substrate_tap[1] + clear, end - clear
             reach = lambda y: (y - pad, max(y + pad, end - rule["Gat_c"]))
         else:
             end = self.p_bottom + gate.pmos
-            low = end + max(rule["Gat_d"] + pad, rule["Cnt_e"] + c)
-            high = template.well_tap[0] - max(rule["Gat_d"] + pad, rule["Cnt_e"] + c)
+            low, high = end + clear, template.well_tap[0] - clear
             reach = lambda y: (min(y - pad, end + rule["Gat_c"]), y + pad)
-        offsets = list(self.gate_offsets())
-        step, pitch = offsets[2], template.site_width
-        for k in range(int((gx - step) / pitch), int((gx + step) / pitch) + 2):
-            if abs(k * pitch - gx) <= step + 1e-6:
-                offsets.append(_snap(k * pitch - gx))
+        offsets = self.contact_offsets(gx)
         net = gate.net_of(strip)
         candidates = []
         for row, y in enumerate(ys):
@@ -583,10 +587,8 @@ class _Problem:
                 if not self._clear_of_activ(box, rule["Gat_d"]):
                     continue
                 poly = (Shape("GatPoly", box, net),)
-                contact = Shape("Cont", (x - c, y - c, x + c, y + c), None)
-                along = Shape("Metal1", (x - h, y - cap, x + h, y + cap), None)
-                across = Shape("Metal1", (x - cap, y - h, x + cap, y + h), None)
-                candidates += [Candidate((column_of(x), row), poly + (contact, metal), "gate") for metal in (along, across)]
+                contact, metals = self.contact_shapes(x, y)
+                candidates += [Candidate((column_of(x), row), poly + (contact, metal), "gate") for metal in metals]
         return candidates
 
     def pin_candidates(self, columns, rows, ys, xs):

@@ -15,7 +15,6 @@ def width_text(width):
 
 def subckt(network, library="jerkfree"):
     """One network with its input inverters, ready to drop into a CDL file."""
-    length = width_text(TEMPLATE["gate_length"])
     pins = list(network.inputs) + [OUTPUT, "VDD", "VSS"]
     info = [f"{name}:I" for name in network.inputs] + [f"{OUTPUT}:O", "VDD:B", "VSS:B"]
     lines = [
@@ -29,13 +28,21 @@ def subckt(network, library="jerkfree"):
         f".SUBCKT {network.name} {' '.join(pins)}",
         f"*.PININFO {' '.join(info)}",
     ]
+    lines += device_lines(network.inverters() + network.pulldown + network.pullup)
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def device_lines(devices):
+    """MN and MP lines of the kit's CDL, numbered per kind in the order given."""
+    length = width_text(TEMPLATE["gate_length"])
     counters = {"nmos": 0, "pmos": 0}
-    for device in network.inverters() + network.pulldown + network.pullup:
+    lines = []
+    for device in devices:
         bulk = "VSS" if device.kind == "nmos" else "VDD"
         prefix = "MN" if device.kind == "nmos" else "MP"
         number = counters[device.kind]
         counters[device.kind] += 1
         lines.append(f"{prefix}{number} {device.drain} {device.gate} {device.source} {bulk} {DEVICES[device.kind]} "
                      f"m=1 w={width_text(device.width)} l={length} ng=1")
-    lines.append(".ENDS")
-    return "\n".join(lines) + "\n"
+    return lines
