@@ -11,10 +11,20 @@ CELLS   := $(COMBINATIONAL) je_dfrtmr_1
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := build/lef/jerkfree.lef
 SOURCES := $(wildcard jerkfree/*.py jerkfree/layout/*.py jerkfree/networks/*.py)
+CHARZ   := $(wildcard jerkfree/charz/*.py) jerkfree/views/functions.py
 
-.PHONY: all install layout lef views networks bench-networks truth spacing test unit layout-stack-trial clean
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+LIBS    := $(CORNERS:%=build/lib/jerkfree_%.lib)
+VERILOG := build/verilog/jerkfree.v
 
-all: install layout lef
+# kit cells of the composites, characterised by the same code
+KITREF      := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_a21oi_1 sg13g2_xnor2_1
+KITREF_LIBS := $(CORNERS:%=build/kitref/lib/kitref_%.lib)
+
+.PHONY: all install layout lef liberty verilog kitref compare bench-charz views networks bench-networks truth \
+        spacing test unit layout-stack-trial clean
+
+all: install layout lef liberty verilog
 
 # -----------------------------------------------------------------------------
 # Python environment
@@ -43,9 +53,48 @@ lef: $(LEF)
 $(LEF): $(GDS) jerkfree/views/lef.py
 	$(PYTHON) -m jerkfree.views.lef --out $@ $(GDS)
 
+# -----------------------------------------------------------------------------
+# Characterisation and models
+# -----------------------------------------------------------------------------
+
+# The characteriser simulates the very netlists that signoff extract writes.
+liberty: $(LIBS)
+
+$(LIBS) &: $(GDS) $(LEF) $(CHARZ) signoff/jerkfree.limits.toml | $(VENV)/installed
+	$(SIGNOFF) extract signoff/jerkfree.toml $(COMBINATIONAL) --to build/extracted
+	$(PYTHON) -m jerkfree.charz --limits signoff/jerkfree.limits.toml --netlists build/extracted \
+	    --lef $(LEF) --library jerkfree --out build/lib --runs build/charz $(COMBINATIONAL)
+
+verilog: $(VERILOG)
+
+$(VERILOG): $(LIBS) jerkfree/views/verilog.py jerkfree/views/liberty_read.py
+	$(PYTHON) -m jerkfree.views.verilog --lib build/lib/jerkfree_typ_1p20V_25C.lib --out $@
+
+kitref: $(KITREF_LIBS)
+
+$(KITREF_LIBS) &: $(CHARZ) signoff/kitref.limits.toml | $(VENV)/installed
+	$(SIGNOFF) extract signoff/kitref.toml --to build/kitref/netlists
+	$(PYTHON) -m jerkfree.charz --kit --limits signoff/kitref.limits.toml --netlists build/kitref/netlists \
+	    --library kitref --add-load 0.003 --out build/kitref/lib --runs build/kitref/runs $(KITREF)
+
+# -----------------------------------------------------------------------------
+# Cells beside their kit composites
+# -----------------------------------------------------------------------------
+
+# kitref extracts the kit cells that the composites are built from
+compare: $(LIBS) $(KITREF_LIBS)
+	$(PYTHON) -m jerkfree.study.compare --out build/compare --netlists build/extracted $(COMBINATIONAL)
+
+# whole characterisation on every core and on two, for doc/characterisation.rst
+bench-charz: $(LIBS)
+	$(PYTHON) benchmarks/charz.py --out build/bench-charz
+
 # Committed views are copied from build/ by hand and never by CI.
 views: all
 	cp $(LEF) lef/jerkfree.lef
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/jerkfree.v
 
 # -----------------------------------------------------------------------------
 # Network generator over every 4-input P-class
@@ -82,9 +131,10 @@ layout-stack-trial:
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: all
+test: all kitref
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/jerkfree.toml
+	$(SIGNOFF) run signoff/kitref.toml
 
 unit: install
 	$(PYTHON) -m pytest -q tests

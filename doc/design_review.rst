@@ -19,7 +19,8 @@ The findings of the design review of the architecture are listed below with the 
 covers each one. So far the rule table, the layout generator with its Metal1 and Metal2 router,
 je_maji3_fac_1, je_maji3_facpd_1, je_maji3_bdd_1, je_maj3_1, je_voterr_1 with its flag testbench,
 je_dfrtmr_1 with its upset and capture testbenches and storage-spacing study, split columns with
-gated and pass stages, the LEF writer, the network generator with its switch-level evaluator, the
+gated and pass stages, the characteriser with Liberty and Verilog models of the combinational
+cells and its kit reference, the LEF writer, the network generator with its switch-level evaluator, the
 truth-table step, the sign-off configuration and the faults maj3_inner_cut, voter_half_pd_w,
 voterr_parity_flag and dfrtmr_swap_pins exist.
 
@@ -150,8 +151,10 @@ voterr_parity_flag and dfrtmr_swap_pins exist.
        sharp-bend comparisons.
      - medium
      - A load point at 0.0085 pF is added, so delay and slew tables are 7 x 8.
-     - Combinational characterisation.
-     - Not built yet. Open as ``open:review:DR-13``.
+     - Combinational characterisation, and signoff's ``arcs`` check at its grid, between-point and
+       bend items.
+     - Built. Every delay, slew and energy table of the library is 7 x 8 with 0.0085 pF
+       (jerkfree characterisation and models, section 1).
    * - DR-14
      - The enumeration over 24 permutations gives 3,984 classes. Two are the constants, whose networks
        would need ideal elements.
@@ -332,7 +335,7 @@ findings of the review of that change are listed below with the test or run that
        rising edge. One planted racing copy is recorded with wrong above 0.
      - Testbench dfrtmr_capture, row capture_slow_clock, at both corners on the extracted netlist.
        The planted copy (a master that opens early) gave wrong = 1 at both corners on the hand
-       schematic, as doc/dfrtmr_upset.rst records.
+       schematic, as recorded in je_dfrtmr_1 upset and capture testbenches, section 6.
      - In place.
    * - DR-23
      - The redraw was numbered step 5 while the filed issues call combinational characterisation

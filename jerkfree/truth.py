@@ -8,11 +8,13 @@ import logging
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .charz.corners import CharzError
+from .charz.run import FAILURE
+from .charz.run import run_ngspice as batch
 from .layout.__main__ import load_recipe
 from .layout.stages import cell_inputs
 from .networks import NetworkError
@@ -34,9 +36,6 @@ UNDECIDED   = "undecided"
 
 MARKER = re.compile(r"^truth-vector (\d+)$")
 VALUE  = re.compile(r"^v\((\S+)\)\s*=\s*(\S+)$", re.IGNORECASE)
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|interrupted|no convergence|timestep too small|"
-                     r"singular matrix|unknown model|unable to|could not|cannot|can't|not found|no such|"
-                     r"is not a valid|undefined", re.IGNORECASE)
 
 
 class TruthError(Exception):
@@ -194,31 +193,17 @@ def write_deck(path, circuit, netlist, inputs, nodes, models):
 
 def run_ngspice(deck, ngspice="ngspice"):
     """ngspice in batch mode in the deck's folder, with the kit's start-up file and one thread."""
-    _, ngspice_dir = kit_paths()
+    kit_paths()
     deck = Path(deck)
-
-    # The kit's .spiceinit loads the PSP model libraries from $PDK_ROOT/$PDK, so PDK must name the kit
-    # even where the machine's default kit is another one.
-    environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive", PDK=KIT,
-                       SPICE_USERINIT_DIR=str(ngspice_dir))
     try:
-        done = subprocess.run([ngspice, "-b", deck.name], cwd=deck.parent, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise TruthError(f"{deck}: ngspice cannot be started ({ngspice} not found)") from None
-    except subprocess.TimeoutExpired:
-        raise TruthError(f"{deck}: ngspice did not finish within {TIMEOUT} s") from None
+        stdout, stderr = batch(deck, ngspice, TIMEOUT)
+    except CharzError as error:
+        raise TruthError(str(error)) from None
 
-    # Output and messages are read apart, so a note on stderr never splits a printed value.
-    (deck.parent / "ngspice.log").write_text(done.stdout)
-    (deck.parent / "ngspice.err").write_text(done.stderr)
-
-    failures = [line.strip() for line in (done.stdout + "\n" + done.stderr).splitlines() if FAILURE.search(line)]
+    failures = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if FAILURE.search(line)]
     if failures:
         raise TruthError(f"{deck}: ngspice failed ({failures[0]}); see {deck.parent / 'ngspice.log'}")
-    if done.returncode:
-        raise TruthError(f"{deck}: ngspice exit code {done.returncode}; see {deck.parent / 'ngspice.err'}")
-    return done.stdout
+    return stdout
 
 
 def parse_values(text, probes, vectors, source):

@@ -1,17 +1,22 @@
 # -----------------------------------------------------------------------------
-# test_voterr_flag.py    Eight-row table of je_voterr_1 against its function
+# test_voterr_flag.py    Eight-row table of je_voterr_1 against its views
 # -----------------------------------------------------------------------------
 
 import ast
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from jerkfree.views.functions import truth_table
+from jerkfree.views.liberty_read import read
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = ROOT / "tests" / "cases" / "voterr_flag" / "rows.csv"
 LAYOUT = ROOT / "cells" / "je_voterr_1" / "layout.py"
+LIBERTIES = sorted((ROOT / "lib").glob("jerkfree_*.lib"))
+VERILOG = ROOT / "verilog" / "jerkfree.v"
 
 INPUTS = ("A", "B", "C")
 OUTPUTS = ("Y", "ERR")
@@ -110,6 +115,58 @@ def test_one_flipped_bit_is_a_miss(tmp_path):
     copy = tmp_path / "rows.csv"
     copy.write_text(ROWS.read_text().replace("1,1,1,1,0", "1,1,1,1,1"))
     assert misses(declared_function(LAYOUT), read_rows(copy)) == [("111", "ERR")]
+
+
+# -----------------------------------------------------------------------------
+# Committed Liberty and Verilog
+# -----------------------------------------------------------------------------
+
+def liberty_function(path):
+    cell = next(group for group in read(path).children("cell") if group.args[0] == "je_voterr_1")
+    return {pin.args[0]: pin.attribute("function").value.strip('"') for pin in cell.children("pin")
+            if pin.attribute("function")}
+
+
+def test_committed_liberty_matches_table():
+    assert [path.name for path in LIBERTIES] == ["jerkfree_slow_1p08V_125C.lib", "jerkfree_typ_1p20V_25C.lib"]
+    for path in LIBERTIES:
+        function = liberty_function(path)
+        assert set(function) == set(OUTPUTS), path
+        assert misses(function, read_rows(ROWS)) == [], path
+
+
+BENCH = """\
+module bench;
+  reg A, B, C;
+  wire Y, ERR;
+  integer vector;
+  je_voterr_1 dut (.Y(Y), .ERR(ERR), .A(A), .B(B), .C(C));
+  initial begin
+    for (vector = 0; vector < 8; vector = vector + 1) begin
+      {C, B, A} = vector;
+      #10 $display("row %0d %b %b", vector, Y, ERR);
+    end
+  end
+endmodule
+"""
+
+
+def test_committed_verilog_matches_table(tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog or vvp is not on PATH"
+    (tmp_path / "bench.v").write_text(BENCH)
+    subprocess.run([iverilog, "-o", str(tmp_path / "bench.vvp"), str(VERILOG), str(tmp_path / "bench.v")],
+                   check=True, capture_output=True, text=True)
+    done = subprocess.run([vvp, str(tmp_path / "bench.vvp")], check=True, capture_output=True, text=True)
+    printed = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("row "):
+            _, vector, y, err = line.split()
+            printed[int(vector)] = {"Y": int(y), "ERR": int(err)}
+    rows = read_rows(ROWS)
+    assert set(printed) == set(rows)
+    for vector, row in rows.items():
+        assert printed[vector] == {"Y": row["Y"], "ERR": row["ERR"]}, label(vector)
 
 
 # -----------------------------------------------------------------------------

@@ -1,0 +1,147 @@
+# -----------------------------------------------------------------------------
+# run.py    ngspice runs on a pool, and their printed measures
+# -----------------------------------------------------------------------------
+
+import logging
+import math
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .corners import KIT, CharzError, ngspice_init_dir
+
+log = logging.getLogger("jerkfree.charz")
+
+TIMEOUT = 1800      # s, per deck
+
+MARKER  = re.compile(r"^charz (point|pin|vector) (.+)$")
+UNSETTLED = re.compile(r"^charz unsettled (\d+) (\d+) (\d+) (\d)$")
+VALUE   = re.compile(r"^charz value (\w+) ?(.*)$")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|interrupted|no convergence|timestep too small|"
+                     r"singular matrix|unknown model|unable to|could not|cannot|can't|not found|no such|"
+                     r"is not a valid|undefined", re.IGNORECASE)
+
+
+@dataclass
+class Outcome:
+    deck: object
+    seconds: float = 0.0
+    text: str = ""
+    error: str = ""
+    points: dict = field(default_factory=dict)
+
+
+# -----------------------------------------------------------------------------
+# One deck
+# -----------------------------------------------------------------------------
+
+def run_ngspice(path, ngspice="ngspice", timeout=TIMEOUT):
+    """ngspice in batch mode in the deck's own folder, with the kit's start-up file and one thread."""
+    path = Path(path)
+
+    # The kit's .spiceinit finds its models through $PDK_ROOT/$PDK, and the machine's default PDK is
+    # another kit. OMP_WAIT_POLICY=passive stops the idle thread of each run from spinning.
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive", PDK=KIT,
+                       SPICE_USERINIT_DIR=str(ngspice_init_dir()))
+    try:
+        done = subprocess.run([ngspice, "-b", path.name], cwd=path.parent, env=environment,
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise CharzError(f"{path}: ngspice cannot be started ({ngspice} not found)") from None
+    except subprocess.TimeoutExpired:
+        raise CharzError(f"{path}: ngspice did not finish within {timeout} s") from None
+
+    (path.parent / "ngspice.log").write_text(done.stdout)
+    (path.parent / "ngspice.err").write_text(done.stderr)
+    if done.returncode:
+        raise CharzError(f"{path}: ngspice exit code {done.returncode}; see {path.parent / 'ngspice.err'}")
+    return done.stdout, done.stderr
+
+
+def parse_points(text, source):
+    """Printed values under each marker, as {marker: {name: value}}; an empty value is a failed measure."""
+    points, current = {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        unsettled = UNSETTLED.match(line)
+        if unsettled:
+            side, row, col, edge = unsettled.groups()
+            raise CharzError(f"{source}: output not settled at edge {edge} of side state {side}, row {row}, "
+                             f"column {col}, after the longest window")
+        marker = MARKER.match(line)
+        if marker:
+            current = (marker.group(1),) + tuple(marker.group(2).split())
+            if current in points:
+                raise CharzError(f"{source} line {number}: '{line}' printed twice")
+            points[current] = {}
+            continue
+        value = VALUE.match(line)
+        if not value:
+            continue
+        name, text_value = value.group(1), value.group(2).strip()
+        if current is None:
+            raise CharzError(f"{source} line {number}: value before the first marker")
+        if not text_value:
+            raise CharzError(f"{source}: measure {name} failed at {' '.join(current)}")
+        try:
+            number_value = float(text_value)
+        except ValueError:
+            raise CharzError(f"{source} line {number}: '{text_value}' is not a number") from None
+        if not math.isfinite(number_value):
+            raise CharzError(f"{source} line {number}: {name} is {text_value}")
+        points[current][name] = number_value
+    return points
+
+
+def check_points(points, expected, names, source):
+    for key in expected:
+        if key not in points:
+            raise CharzError(f"{source}: nothing printed at {' '.join(key)}")
+        missing = [name for name in names if name not in points[key]]
+        if missing:
+            raise CharzError(f"{source}: measure {missing[0]} missing at {' '.join(key)}")
+    extra = [key for key in points if key not in expected]
+    if extra:
+        raise CharzError(f"{source}: unexpected point {' '.join(extra[0])}")
+
+
+def run_deck(deck, expected, names, ngspice="ngspice", timeout=TIMEOUT):
+    outcome = Outcome(deck)
+    began = time.monotonic()
+    try:
+        stdout, stderr = run_ngspice(deck.path, ngspice, timeout)
+        outcome.text = stdout
+        outcome.points = parse_points(stdout, deck.path)
+        check_points(outcome.points, expected, names, deck.path)
+        failures = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if FAILURE.search(line)]
+        if failures:
+            raise CharzError(f"{deck.path}: ngspice reported '{failures[0]}'")
+    except CharzError as error:
+        outcome.error = str(error)
+    outcome.seconds = time.monotonic() - began
+    return outcome
+
+
+# -----------------------------------------------------------------------------
+# Pool
+# -----------------------------------------------------------------------------
+
+def run_all(jobs, workers=None, ngspice="ngspice", timeout=TIMEOUT):
+    """Every (deck, expected markers, measure names) on a pool; outcomes in the order given."""
+    workers = workers or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_deck, deck, expected, names, ngspice, timeout)
+                   for deck, expected, names in jobs]
+        outcomes = []
+        for future in futures:
+            outcome = future.result()
+            if outcome.error:
+                log.error("%s", outcome.error)
+            else:
+                log.info("%s: %.1f s", outcome.deck.path, outcome.seconds)
+            outcomes.append(outcome)
+    return outcomes

@@ -25,10 +25,10 @@ Each cell has a schematic written by hand (`cells/CELL/CELL.spice`, in the kit's
 separate layout source (`cells/CELL/layout.py`). The layout source of a combinational cell names its
 function, its stages with their network method and device widths, and nothing of the placement. The
 layout step never reads the schematic, so LVS compares two independent descriptions. The cells are
-drawn with klayout.db by the project's own generator and Metal1 router (`doc/layout.rst`). The first
+drawn with klayout.db by the project's own generator and Metal1 router (the jerkfree layout generator document). The first
 choice of the specification, PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2, is not used, because
 its cells fail the kit's DRC on the 3.78 um template. The trial that shows this is
-`make layout-stack-trial`, recorded in `doc/layout_stack.rst`.
+`make layout-stack-trial`, recorded in the jerkfree layout-stack trial document.
 
 The disagreement flag of je_voterr_1 is held by the testbench `benches/voterr_flag.sp` at both
 corners: ERR must reach 0.9 VDD in the six rows where one input disagrees and stay within 0.1 VDD of
@@ -42,27 +42,36 @@ and Metal2 inside, which its LEF states as obstruction. Every pin keeps a Metal2
 or the bottom edge. The testbench `benches/dfrtmr_upset.sp` strikes the slave node of one copy at a
 time with 120 fC, at both stored values, and Q must not cross VDD/2. The testbench
 `benches/dfrtmr_capture.sp` clocks the cell with the kit's fastest and slowest input transition and
-counts samples in which Q or a copy differs from the loaded D (`doc/dfrtmr_upset.rst`). `make
+counts samples in which Q or a copy differs from the loaded D (je_dfrtmr_1 upset and capture testbenches). `make
 spacing` measures the distance between the storage diffusions of the three copies
-(`doc/storage_spacing.rst`).
+(je_dfrtmr_1 storage diffusion spacing).
 
 ## 2. Use
 
-Python 3.10 or later with its venv module, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
-GNU Make, and the machine's sign-off command `signoff` with the tools it drives (KLayout, Magic, Netgen,
-ngspice) are needed. On a fresh clone two commands do everything:
+Python 3.11 or later with its venv module, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
+GNU Make 4.3 or later, the machine's sign-off command `signoff` with the tools it drives (KLayout,
+Magic, Netgen, ngspice), OpenSTA (`sta`) and Icarus Verilog are needed. On a fresh clone two commands do everything:
 
     make
     make test
 
 `make` creates a project `.venv` with the package and pytest, then builds every view of every cell
-under `build/` (GDS in `build/gds`, LEF in `build/lef/jerkfree.lef`). `make test` runs the unit tests
-and then `signoff run signoff/jerkfree.toml`. `make truth` extracts every cell with `signoff extract`
+under `build/`: GDS in `build/gds`, LEF in `build/lef/jerkfree.lef`, Liberty of the combinational
+cells at both corners in `build/lib`, and Verilog models in `build/verilog/jerkfree.v`. `make test`
+characterises the kit cells of the composites with the same code (`make kitref`), runs the unit tests
+and then `signoff run` on `signoff/jerkfree.toml` and `signoff/kitref.toml`. `make compare` prints each
+combinational cell beside the same function built from kit cells (area, delay and energy, with ratios). `make truth` extracts every cell with `signoff extract`
 and checks, stage by stage, that the generator's truth table, the switch-level evaluator on the
 extracted netlist and an ngspice DC sweep of it agree in every row. It prints a table and a list of
-misses, and writes `build/truth/summary.csv`. `make views` copies the built LEF to the committed
-`lef/jerkfree.lef`. It is run by hand after a change of layout and never by CI, and signoff's
-`rebuilt` check compares the two.
+misses, and writes `build/truth/summary.csv`. `make views` copies the built LEF, Liberty and Verilog
+to the committed `lef/`, `lib/` and `verilog/`. It is run by hand after a change of layout or
+characterisation and never by CI, and signoff's `rebuilt` check compares each pair.
+
+The characteriser (`jerkfree.charz`) simulates the extracted netlists in ngspice, one deck for each
+cell, corner and arc on a pool of every core, and writes the Liberty files only when every deck
+succeeded. Its method, the kit reference, the cross-checks and the comparison with the kit composites
+are in jerkfree characterisation and models. Every Liberty cell is `dont_use`, so that a flow instantiates the
+cells only by name. The Liberty and Verilog of je_dfrtmr_1 come with its sequential characterisation.
 
 ## 3. Network generator
 
@@ -89,12 +98,13 @@ each emitted netlist back and checks every input vector.
 on each, writes `build/networks/summary.csv` and prints the means per method beside the study's own
 figures, which come from another node and are context only. Networks that fail the evaluator are
 printed as a list of misses and do not stop the run. The one-core time of that run is in
-`doc/networks.rst`.
+jerkfree complex-gate networks, section 5.
 
 ## 4. Sign-off
 
 `signoff` is the project's sign-off and a tool that the project needs. Its configuration is
-`signoff/jerkfree.toml`, which includes the locked limits in `signoff/jerkfree.limits.toml`. The last
+`signoff/jerkfree.toml`, which includes the locked limits in `signoff/jerkfree.limits.toml`, and
+`signoff/kitref.toml` holds the characteriser to the kit's own tables. The last
 line of a run is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, the list of items that are not built or not met yet, so the
 library is not signed off while that list holds a row. SIGNOFF FAIL and SIGNOFF ERROR fail `make test`
