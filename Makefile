@@ -11,7 +11,7 @@ CELLS   := $(COMBINATIONAL) je_dfrtmr_1
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := build/lef/jerkfree.lef
 SOURCES := $(wildcard jerkfree/*.py jerkfree/layout/*.py jerkfree/networks/*.py)
-CHARZ   := $(wildcard jerkfree/charz/*.py) jerkfree/views/functions.py
+CHARZ   := $(wildcard jerkfree/charz/*.py) jerkfree/kit.py jerkfree/views/functions.py jerkfree/views/liberty_read.py
 
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS    := $(CORNERS:%=build/lib/jerkfree_%.lib)

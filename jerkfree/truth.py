@@ -6,15 +6,13 @@ import argparse
 import csv
 import logging
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .charz.corners import CharzError
-from .charz.run import FAILURE
-from .charz.run import run_ngspice as batch
+from .kit import failures, model_library, ngspice_init_dir
+from .kit import run_ngspice as batch
 from .layout.__main__ import load_recipe
 from .layout.stages import cell_inputs
 from .networks import NetworkError
@@ -22,7 +20,6 @@ from .switchlevel import MAX_INPUTS, SwitchLevelError, evaluate_node, read_netli
 
 log = logging.getLogger("jerkfree.truth")
 
-KIT         = "ihp-sg13g2"
 CORNER      = "mos_tt"
 VDD         = 1.20          # V
 TEMPERATURE = 25            # C
@@ -143,15 +140,7 @@ def level(volts, vdd=VDD):
 
 
 def kit_paths():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TruthError(f"PDK_ROOT is not set, so the {KIT} models cannot be found")
-    ngspice_dir = Path(root) / KIT / "libs.tech" / "ngspice"
-    models = ngspice_dir / "models" / "cornerMOSlv.lib"
-    for path in (models, ngspice_dir / ".spiceinit"):
-        if not path.is_file():
-            raise TruthError(f"{path} does not exist")
-    return models, ngspice_dir
+    return model_library(TruthError), ngspice_init_dir(TruthError)
 
 
 def probe(circuit, node):
@@ -195,14 +184,10 @@ def run_ngspice(deck, ngspice="ngspice"):
     """ngspice in batch mode in the deck's folder, with the kit's start-up file and one thread."""
     kit_paths()
     deck = Path(deck)
-    try:
-        stdout, stderr = batch(deck, ngspice, TIMEOUT)
-    except CharzError as error:
-        raise TruthError(str(error)) from None
-
-    failures = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if FAILURE.search(line)]
-    if failures:
-        raise TruthError(f"{deck}: ngspice failed ({failures[0]}); see {deck.parent / 'ngspice.log'}")
+    stdout, stderr = batch(deck, ngspice, TIMEOUT, TruthError)
+    reported = failures(stdout, stderr)
+    if reported:
+        raise TruthError(f"{deck}: ngspice failed ({reported[0]}); see {deck.parent / 'ngspice.log'}")
     return stdout
 
 

@@ -10,7 +10,7 @@ import pytest
 from jerkfree.charz import CharzError, read_corners
 from jerkfree.charz.corners import INDEX
 from jerkfree.charz.__main__ import characterise
-from jerkfree.charz.cells import Cell, kit_cell, make_cell, read_areas, read_ports
+from jerkfree.charz.cells import kit_cell, make_cell, read_areas, read_ports
 from jerkfree.charz.decks import Deck
 from jerkfree.charz.run import check_points, parse_points, run_deck
 from jerkfree.charz.tables import Sample, arc_tables, internal_energy, slowest
@@ -90,8 +90,15 @@ def test_function_naming_an_absent_pin_fails(tmp_path):
 
 
 def test_unknown_kit_cell_fails(tmp_path):
-    with pytest.raises(CharzError, match="not one of the kit cells"):
-        kit_cell("sg13g2_nor4_1", tmp_path, {})
+    with pytest.raises(CharzError, match=r"no cell \(je_absent_1\)"):
+        kit_cell("je_absent_1", tmp_path, {})
+
+
+def test_kit_cell_functions_come_from_the_kit_liberty(tmp_path):
+    netlist = tmp_path / "sg13g2_o21ai_1.spice"
+    netlist.write_text(".subckt sg13g2_o21ai_1 Y A1 A2 B1 VDD VSS\n.ends\n")
+    cell = kit_cell("sg13g2_o21ai_1", tmp_path, {"sg13g2_o21ai_1": 9.072})
+    assert cell.functions == {"Y": "!((A1+A2)*B1)"}
 
 
 def test_arcs_of_a_nand(tmp_path):

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from jerkfree.charz.corners import INDEX, model_library, ngspice_init_dir
+from jerkfree.charz.corners import INDEX
+from jerkfree.kit import model_library, ngspice_init_dir
 from jerkfree.views.liberty_read import read
 
 ROOT      = Path(__file__).parents[1]

@@ -9,11 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from jerkfree.charz.cells import kit_lef
 from jerkfree.charz.corners import Corner
+from jerkfree.kit import kit_lef
 from jerkfree.study import compare
-from jerkfree.study.compare import (CELLS, COMPOSITES, CompareError, Design, Gate, area, arcs, check_composite,
-                                    check_liberty_corner, design_area, evaluate, kit_cells, kit_liberty, lef_areas,
+from jerkfree.study.compare import (CELLS, COMPOSITES, CompareError, Design, Gate, area, arcs, cell_functions,
+                                    check_composite, check_liberty_corner, design_area, evaluate, kit_cells, kit_liberty, lef_areas,
                                     main, parse_measures, parse_report, ratio, read_liberty, read_report,
                                     run_energy, run_sta, spice_instances, vectors, worst)
 
@@ -47,8 +47,8 @@ def kit_library():
 
 
 @pytest.fixture(scope="module")
-def kit(kit_library):
-    return kit_cells(kit_library, KIT_CELLS, kit_liberty(TYP))
+def kit():
+    return kit_cells(KIT_CELLS, kit_liberty(TYP))
 
 
 # -----------------------------------------------------------------------------
@@ -76,7 +76,8 @@ CELL_TABLES = {
 
 @pytest.mark.parametrize("cell", list(CELL_TABLES))
 def test_cell_functions_match_their_composites(kit, cell):
-    functions, composite = CELLS[cell]
+    functions, composite = cell_functions(cell), CELLS[cell]
+    assert set(functions) == set(CELL_TABLES[cell])
     for output, expected in CELL_TABLES[cell].items():
         found = sum(functions[output](*(values[name] for name in "ABC")) << k
                     for k, values in enumerate(vectors("ABC")))
@@ -141,14 +142,14 @@ def small_liberty(folder, function):
 def test_garbled_kit_function(tmp_path, function, message):
     path = small_liberty(tmp_path, function)
     with pytest.raises(CompareError, match=message):
-        kit_cells(read_liberty(path), ["je_small_1"], path)
+        kit_cells(["je_small_1"], path)
 
 
 def test_kit_cell_absent_from_the_liberty(tmp_path):
     path = small_liberty(tmp_path, "!(A*B)")
-    assert kit_cells(read_liberty(path), ["je_small_1"], path)["je_small_1"].table == 0b0111
+    assert kit_cells(["je_small_1"], path)["je_small_1"].table == 0b0111
     with pytest.raises(CompareError, match=r"small.lib: no cell \(sg13g2_nor4_1\)"):
-        kit_cells(read_liberty(path), ["sg13g2_nor4_1"], path)
+        kit_cells(["sg13g2_nor4_1"], path)
 
 
 def test_garbled_liberty(tmp_path):
@@ -186,7 +187,7 @@ def test_liberty_of_another_corner(kit_library):
 
 def test_wrong_kit_root(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(CompareError, match="nokit/ihp-sg13g2 does not exist"):
+    with pytest.raises(CompareError, match="nokit/ihp-sg13g2/libs.ref/sg13g2_stdcell does not exist"):
         kit_liberty(TYP)
 
 
@@ -376,11 +377,11 @@ def test_missing_opensta(tmp_path):
 # -----------------------------------------------------------------------------
 
 def test_arcs_of_the_cells():
-    majority_arcs = arcs(CELLS["je_maj3_1"][0])
+    majority_arcs = arcs(cell_functions("je_maj3_1"))
     assert len(majority_arcs) == 6
     assert [(arc.input, arc.label) for arc in majority_arcs[:2]] == [("A", "B=1 C=0"), ("A", "B=0 C=1")]
-    assert len(arcs(CELLS["je_maji3_fac_1"][0])) == 6
-    assert len(arcs(CELLS["je_voterr_1"][0])) == 12
+    assert len(arcs(cell_functions("je_maji3_fac_1"))) == 6
+    assert len(arcs(cell_functions("je_voterr_1"))) == 12
 
 
 def stub(folder, name, pins):

@@ -9,7 +9,8 @@ import sys
 import time
 from pathlib import Path
 
-from .cells import kit_cell, kit_lef, library_cell, read_areas
+from ..kit import kit_lef
+from .cells import kit_cell, library_cell, read_areas
 from .corners import INDEX, CharzError, read_corners
 from .decks import POINT_MEASURES, PIN_MEASURES, STEP, arc_deck, leakage_deck, pins_deck
 from .liberty import cell_group, library_text
@@ -136,7 +137,7 @@ def main(argv=None):
     try:
         corners = read_corners(args.limits, args.corner)
         if args.kit:
-            areas = read_areas(args.lef or kit_lef())
+            areas = read_areas(args.lef or kit_lef(CharzError))
             cells = [kit_cell(name, args.netlists, areas) for name in args.cells]
         else:
             if not args.lef:

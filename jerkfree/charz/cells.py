@@ -7,18 +7,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..views.functions import FunctionError, truth_table
-from .corners import CharzError, kit_cells_dir
+from ..kit import kit_pins
+from .corners import CharzError
 
 SUPPLIES = ("VDD", "VSS")
-
-# Functions of the kit cells in the library's composites, as the kit's Liberty states them
-KIT_FUNCTIONS = {
-    "sg13g2_inv_1":   {"Y": "!A"},
-    "sg13g2_nand2_1": {"Y": "!(A*B)"},
-    "sg13g2_o21ai_1": {"Y": "!((A1+A2)*B1)"},
-    "sg13g2_a21oi_1": {"Y": "!((A1*A2)+B1)"},
-    "sg13g2_xnor2_1": {"Y": "!(A^B)"},
-}
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 BLOCK  = re.compile(r"^\s*(MACRO|SITE)\s+(\S+)\s*$")
@@ -165,7 +157,8 @@ def make_cell(name, functions, netlist, areas):
     return Cell(name, ports, inputs, outputs, dict(functions), areas[name], Path(netlist))
 
 
-def library_cell(name, cells_dir, netlists, areas):
+def declared_functions(name, cells_dir):
+    """{output: Liberty function} of a library cell, as its layout source declares them."""
     from ..layout.__main__ import load_recipe
 
     source = Path(cells_dir) / name / "layout.py"
@@ -174,14 +167,14 @@ def library_cell(name, cells_dir, netlists, areas):
     functions = getattr(load_recipe(source), "FUNCTION", None)
     if not functions:
         raise CharzError(f"{source} defines no FUNCTION")
-    return make_cell(name, functions, Path(netlists) / f"{name}.spice", areas)
+    return dict(functions)
+
+
+def library_cell(name, cells_dir, netlists, areas):
+    return make_cell(name, declared_functions(name, cells_dir), Path(netlists) / f"{name}.spice", areas)
 
 
 def kit_cell(name, netlists, areas):
-    if name not in KIT_FUNCTIONS:
-        raise CharzError(f"{name}: not one of the kit cells known here ({', '.join(KIT_FUNCTIONS)})")
-    return make_cell(name, KIT_FUNCTIONS[name], Path(netlists) / f"{name}.spice", areas)
-
-
-def kit_lef():
-    return kit_cells_dir() / "lef" / "sg13g2_stdcell.lef"
+    """A kit cell with the functions of the kit's own Liberty."""
+    _, functions = kit_pins(name, CharzError)
+    return make_cell(name, functions, Path(netlists) / f"{name}.spice", areas)

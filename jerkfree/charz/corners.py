@@ -2,12 +2,11 @@
 # corners.py    Corners, kit paths and table indices
 # -----------------------------------------------------------------------------
 
-import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from ..kit import KIT
 
 # kit input transitions (ns), and the kit loads (pF) with 0.0085 pF added
 TRANSITIONS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -96,35 +95,3 @@ def read_corners(limits, names=None):
     if unknown:
         raise CharzError(f"{path}: no corner {', '.join(unknown)} (it has {', '.join(by_name)})")
     return [by_name[name] for name in names]
-
-
-# -----------------------------------------------------------------------------
-# Kit
-# -----------------------------------------------------------------------------
-
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharzError(f"PDK_ROOT is not set, so the {KIT} models cannot be found")
-    path = Path(root) / KIT
-    if not path.is_dir():
-        raise CharzError(f"{path} does not exist")
-    return path
-
-
-def model_library():
-    path = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    if not path.is_file():
-        raise CharzError(f"{path} does not exist")
-    return path
-
-
-def ngspice_init_dir():
-    path = kit_root() / "libs.tech" / "ngspice"
-    if not (path / ".spiceinit").is_file():
-        raise CharzError(f"{path / '.spiceinit'} does not exist")
-    return path
-
-
-def kit_cells_dir():
-    return kit_root() / "libs.ref" / "sg13g2_stdcell"

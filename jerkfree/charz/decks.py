@@ -5,7 +5,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .corners import INDEX, SLEW_SHARE, model_library
+from ..kit import model_library
+from .corners import INDEX, SLEW_SHARE, CharzError
 
 STEP       = 20e-12     # s, largest time step of a transient
 START      = 50e-12     # s, first input edge
@@ -46,7 +47,7 @@ def _header(title, cell, corner):
         f"* {title}",
         "",
         "* models",
-        f".lib {model_library()} {corner.section}",
+        f".lib {model_library(CharzError)} {corner.section}",
         f".temp {corner.temp:g}",
         "",
         "* device under test",

@@ -6,24 +6,20 @@ import logging
 import math
 import os
 import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from .corners import KIT, CharzError, ngspice_init_dir
+from ..kit import failures, run_ngspice
+from .corners import CharzError
 
 log = logging.getLogger("jerkfree.charz")
 
 TIMEOUT = 1800      # s, per deck
 
-MARKER  = re.compile(r"^charz (point|pin|vector) (.+)$")
+MARKER    = re.compile(r"^charz (point|pin|vector) (.+)$")
 UNSETTLED = re.compile(r"^charz unsettled (\d+) (\d+) (\d+) (\d)$")
-VALUE   = re.compile(r"^charz value (\w+) ?(.*)$")
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|interrupted|no convergence|timestep too small|"
-                     r"singular matrix|unknown model|unable to|could not|cannot|can't|not found|no such|"
-                     r"is not a valid|undefined", re.IGNORECASE)
+VALUE     = re.compile(r"^charz value (\w+) ?(.*)$")
 
 
 @dataclass
@@ -38,29 +34,6 @@ class Outcome:
 # -----------------------------------------------------------------------------
 # One deck
 # -----------------------------------------------------------------------------
-
-def run_ngspice(path, ngspice="ngspice", timeout=TIMEOUT):
-    """ngspice in batch mode in the deck's own folder, with the kit's start-up file and one thread."""
-    path = Path(path)
-
-    # The kit's .spiceinit finds its models through $PDK_ROOT/$PDK, and the machine's default PDK is
-    # another kit. OMP_WAIT_POLICY=passive stops the idle thread of each run from spinning.
-    environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive", PDK=KIT,
-                       SPICE_USERINIT_DIR=str(ngspice_init_dir()))
-    try:
-        done = subprocess.run([ngspice, "-b", path.name], cwd=path.parent, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise CharzError(f"{path}: ngspice cannot be started ({ngspice} not found)") from None
-    except subprocess.TimeoutExpired:
-        raise CharzError(f"{path}: ngspice did not finish within {timeout} s") from None
-
-    (path.parent / "ngspice.log").write_text(done.stdout)
-    (path.parent / "ngspice.err").write_text(done.stderr)
-    if done.returncode:
-        raise CharzError(f"{path}: ngspice exit code {done.returncode}; see {path.parent / 'ngspice.err'}")
-    return done.stdout, done.stderr
-
 
 def parse_points(text, source):
     """Printed values under each marker, as {marker: {name: value}}; an empty value is a failed measure."""
@@ -113,13 +86,13 @@ def run_deck(deck, expected, names, ngspice="ngspice", timeout=TIMEOUT):
     outcome = Outcome(deck)
     began = time.monotonic()
     try:
-        stdout, stderr = run_ngspice(deck.path, ngspice, timeout)
+        stdout, stderr = run_ngspice(deck.path, ngspice, timeout, CharzError)
         outcome.text = stdout
         outcome.points = parse_points(stdout, deck.path)
         check_points(outcome.points, expected, names, deck.path)
-        failures = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if FAILURE.search(line)]
-        if failures:
-            raise CharzError(f"{deck.path}: ngspice reported '{failures[0]}'")
+        reported = failures(stdout, stderr)
+        if reported:
+            raise CharzError(f"{deck.path}: ngspice reported '{reported[0]}'")
     except CharzError as error:
         outcome.error = str(error)
     outcome.seconds = time.monotonic() - began

@@ -14,8 +14,10 @@ from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..charz.cells import kit_lef, read_areas, read_ports
-from ..charz.corners import CharzError, kit_cells_dir, model_library, ngspice_init_dir, read_corners
+from ..charz.cells import declared_functions, read_areas, read_ports
+from ..charz.corners import CharzError, read_corners
+from ..kit import KitError, kit_lef, kit_pins, model_library, ngspice_init_dir
+from ..kit import kit_liberty as kit_liberty_path
 from ..truth import TruthError, run_ngspice
 from ..views.functions import FunctionError, truth_table
 from ..views.liberty_read import read
@@ -23,6 +25,7 @@ from ..views.liberty_read import read
 log = logging.getLogger("jerkfree.study.compare")
 
 ROOT = Path(__file__).resolve().parents[2]
+CELLS_DIR = ROOT / "cells"
 
 TRANSITION = 0.1                # ns, 20 to 80 %, every input
 LOAD       = 0.01               # pF, every output
@@ -59,7 +62,7 @@ def shared(source=None):
     """Faults of the shared readers raised again as CompareError, prefixed by source if given."""
     try:
         yield
-    except (CharzError, FunctionError, TruthError) as error:
+    except (CharzError, FunctionError, KitError, TruthError) as error:
         raise CompareError(f"{source}: {error}" if source else str(error)) from None
 
 
@@ -86,18 +89,6 @@ def gate(name, cell, **pins):
     return Gate(name, cell, tuple(pins.items()))
 
 
-def majority(a, b, c):
-    return int(a + b + c >= 2)
-
-
-def minority(a, b, c):
-    return 1 - majority(a, b, c)
-
-
-def disagreement(a, b, c):
-    return int(a != b or b != c)
-
-
 MAJ3_GATES = (
     gate("n1_gate", "sg13g2_nand2_1", A="A", B="B", Y="n1"),
     gate("n2_gate", "sg13g2_o21ai_1", A1="A", A2="B", B1="C", Y="n2"),
@@ -120,28 +111,37 @@ COMPOSITES = {
     "kit_voterr": Design("kit_voterr", INPUTS, ("Y", "ERR"), MAJ3_GATES + FLAG_GATES),
 }
 
-# cell: output functions over A B C, composite
+# cell: composite of the same function
 CELLS = {
-    "je_maji3_fac_1":   ({"Y": minority},                       "kit_maji3"),
-    "je_maji3_facpd_1": ({"Y": minority},                       "kit_maji3"),
-    "je_maji3_bdd_1":   ({"Y": minority},                       "kit_maji3"),
-    "je_maj3_1":        ({"Y": majority},                       "kit_maj3"),
-    "je_voterr_1":      ({"Y": majority, "ERR": disagreement},  "kit_voterr"),
+    "je_maji3_fac_1":   "kit_maji3",
+    "je_maji3_facpd_1": "kit_maji3",
+    "je_maji3_bdd_1":   "kit_maji3",
+    "je_maj3_1":        "kit_maj3",
+    "je_voterr_1":      "kit_voterr",
 }
 
 
+def cell_functions(cell, cells_dir=CELLS_DIR):
+    """Output functions over A B C of a library cell, from the FUNCTION of its layout source."""
+    with shared():
+        declared = declared_functions(cell, cells_dir)
+        tables = {output: truth_table(text, INPUTS) for output, text in declared.items()}
+    return {output: (lambda *levels, table=table: table >> sum(level << i for i, level in enumerate(levels)) & 1)
+            for output, table in tables.items()}
+
+
 def composite_functions(name):
-    return next(functions for functions, composite in CELLS.values() if composite == name)
+    return cell_functions(next(cell for cell, composite in CELLS.items() if composite == name))
 
 
 def cell_design(cell):
-    functions, _ = CELLS[cell]
-    pins = tuple((name, name) for name in INPUTS + tuple(functions))
-    return Design(cell, INPUTS, tuple(functions), (Gate("dut", cell, pins),))
+    outputs = tuple(cell_functions(cell))
+    pins = tuple((name, name) for name in INPUTS + outputs)
+    return Design(cell, INPUTS, outputs, (Gate("dut", cell, pins),))
 
 
 def composite_of(cell):
-    return COMPOSITES[CELLS[cell][1]]
+    return COMPOSITES[CELLS[cell]]
 
 
 def vectors(inputs):
@@ -178,34 +178,18 @@ class KitCell:
         return self.table >> sum(levels[pin] << i for i, pin in enumerate(self.inputs)) & 1
 
 
-def kit_cell(library, name, source):
+def kit_cell(name, liberty):
     """Inputs, output and truth table of a single-output kit cell."""
-    group = next((cell for cell in library.children("cell") if cell.args == (name,)), None)
-    if group is None:
-        raise CompareError(f"{source}: no cell ({name})")
-    inputs, outputs = [], []
-    for pin in group.children("pin"):
-        direction = pin.attribute("direction")
-        if direction is None:
-            raise CompareError(f"{source}:{pin.line}: pin {pin.args[0]} of {name} has no direction")
-        if direction.value == "input":
-            inputs.append(pin.args[0])
-        elif direction.value == "output":
-            outputs.append(pin)
-    if len(outputs) != 1:
-        raise CompareError(f"{source}: {name} has {len(outputs)} outputs, a composite gate must have one")
-
-    output = outputs[0]
-    function = output.attribute("function")
-    if function is None:
-        raise CompareError(f"{source}:{output.line}: output {output.args[0]} of {name} has no function")
-    with shared(f"{source}:{function.line}: function of {name}"):
-        table = truth_table(function.value, inputs)
-    return KitCell(name, tuple(inputs), output.args[0], table)
+    with shared():
+        inputs, functions = kit_pins(name, CompareError, liberty)
+    if len(functions) != 1:
+        raise CompareError(f"{liberty}: {name} has {len(functions)} outputs, a composite gate must have one")
+    (output, function), = functions.items()
+    return KitCell(name, inputs, output, truth_table(function, list(inputs)))
 
 
-def kit_cells(library, names, source):
-    return {name: kit_cell(library, name, source) for name in sorted(set(names))}
+def kit_cells(names, liberty):
+    return {name: kit_cell(name, liberty) for name in sorted(set(names))}
 
 
 # -----------------------------------------------------------------------------
@@ -231,7 +215,7 @@ def evaluate(design, kit, values):
 
 
 def check_composite(cell, kit):
-    functions, _ = CELLS[cell]
+    functions = cell_functions(cell)
     design = composite_of(cell)
     for values in vectors(INPUTS):
         nets = evaluate(design, kit, values)
@@ -258,7 +242,7 @@ def check_liberty_corner(library, corner, source):
 
 def kit_liberty(corner):
     with shared():
-        return kit_cells_dir() / "lib" / f"sg13g2_stdcell_{corner.name}.lib"
+        return kit_liberty_path(corner.name)
 
 
 # -----------------------------------------------------------------------------
@@ -717,7 +701,7 @@ def write_outputs(out, rows, cells, corners):
         for values in rows:
             writer.writerow(values[:2] + tuple(f"{value:.6g}" for value in values[2:]))
 
-    composites = sorted({CELLS[cell][1] for cell in cells})
+    composites = sorted({CELLS[cell] for cell in cells})
     lines = [
         "# Library cells beside kit composites",
         "",
@@ -747,7 +731,7 @@ def write_outputs(out, rows, cells, corners):
     lines += ["", "## 3. Composites", "", "Each composite is built from the kit cells listed below.", "",
               "| composite | cells | gates |", "|---|---|---|"]
     for name in composites:
-        users = ", ".join(cell for cell in cells if CELLS[cell][1] == name)
+        users = ", ".join(cell for cell in cells if CELLS[cell] == name)
         lines.append(f"| {name} | {users} | {composite_text(COMPOSITES[name])} |")
     (out / "compare.md").write_text("\n".join(lines) + "\n")
 
@@ -787,7 +771,7 @@ def run(cells, out, limits=LIMITS, lef=LEF, liberty=LIBERTY, netlists=NETLISTS, 
         corners = read_corners(limits, corner_names or None)
 
     # inputs present
-    composites = [COMPOSITES[name] for name in dict.fromkeys(CELLS[cell][1] for cell in cells)]
+    composites = [COMPOSITES[name] for name in dict.fromkeys(CELLS[cell] for cell in cells)]
     kit_names = sorted({item.cell for design in composites for item in design.gates})
     cell_files = {cell: Path(netlists) / f"{cell}.spice" for cell in cells}
     kit_files = {name: Path(kit_netlists) / f"{name}.spice" for name in kit_names}
@@ -795,18 +779,16 @@ def run(cells, out, limits=LIMITS, lef=LEF, liberty=LIBERTY, netlists=NETLISTS, 
     for path in list(cell_files.values()) + list(kit_files.values()):
         if not path.is_file():
             raise CompareError(f"{path}: extracted netlist does not exist")
-    parsed = {}
     for corner in corners:
         for path in (libraries[corner.name], kit_liberty(corner)):
-            parsed[path] = read_liberty(path)
-            check_liberty_corner(parsed[path], corner, path)
+            check_liberty_corner(read_liberty(path), corner, path)
     with shared():
         model_library()
         ngspice_init_dir()
 
     # composite functions
     kit_path = kit_liberty(corners[0])
-    kit = kit_cells(parsed[kit_path], kit_names, kit_path)
+    kit = kit_cells(kit_names, kit_path)
     for cell in cells:
         check_composite(cell, kit)
 
@@ -818,7 +800,7 @@ def run(cells, out, limits=LIMITS, lef=LEF, liberty=LIBERTY, netlists=NETLISTS, 
     areas.update({design.name: design_area(design, kit_areas, kit_lef_path) for design in composites})
 
     # designs
-    designs = [(cell_design(cell), CELLS[cell][0], cell_files) for cell in cells]
+    designs = [(cell_design(cell), cell_functions(cell), cell_files) for cell in cells]
     designs += [(design, composite_functions(design.name), kit_files) for design in composites]
 
     # delays
@@ -845,7 +827,7 @@ def run(cells, out, limits=LIMITS, lef=LEF, liberty=LIBERTY, netlists=NETLISTS, 
     # rows
     rows = []
     for cell in cells:
-        composite = CELLS[cell][1]
+        composite = CELLS[cell]
         for corner in corners:
             source = out / corner.name
             rows.append(row(cell, corner.name, (areas[cell], areas[composite]),
