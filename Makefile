@@ -57,13 +57,15 @@ $(LEF): $(GDS) jerkfree/views/lef.py
 # Characterisation and models
 # -----------------------------------------------------------------------------
 
-# The characteriser simulates the very netlists that signoff extract writes.
+# The characteriser simulates the very netlists that signoff extract writes. The
+# flop's searches start from the committed constraint values in lib/.
 liberty: $(LIBS)
 
-$(LIBS) &: $(GDS) $(LEF) $(CHARZ) signoff/jerkfree.limits.toml | $(VENV)/installed
-	$(SIGNOFF) extract signoff/jerkfree.toml $(COMBINATIONAL) --to build/extracted
+$(LIBS) &: $(GDS) $(LEF) $(CHARZ) $(wildcard lib/jerkfree_*.lib) signoff/jerkfree.limits.toml \
+           | $(VENV)/installed
+	$(SIGNOFF) extract signoff/jerkfree.toml $(CELLS) --to build/extracted
 	$(PYTHON) -m jerkfree.charz --limits signoff/jerkfree.limits.toml --netlists build/extracted \
-	    --lef $(LEF) --library jerkfree --out build/lib --runs build/charz $(COMBINATIONAL)
+	    --lef $(LEF) --library jerkfree --out build/lib --runs build/charz --warm lib $(CELLS)
 
 verilog: $(VERILOG)
 

@@ -95,7 +95,164 @@ from A to Y in one side state at tt at 1, 20 and 40 ps, and requires 20 ps withi
 20 ps.
 
 
-3. Verilog models
+3. Flip-flop
+============
+
+je_dfrtmr_1 is characterised by the same program, on the netlist of ``signoff extract``, with the
+arcs, constraints and energies listed below. Its layout source names the flop's Liberty function
+and the level of every storage node while a copy holds a one (``FLOP``, ``HOLDING_ONE``), and the
+slave node of Q's polarity that the probes read in each copy (q1, q2 and q3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 60
+
+   * - item
+     - how
+   * - CLK to Q
+     - ``rising_edge``, ``non_unate``, 7 x 8 delay and transition tables for Q rising (D high) and
+       falling (D low), RESET_B high.
+   * - RESET_B to Q
+     - ``clear``, ``positive_unate``, Q falling, the slowest of the four states of CLK and D at
+       each point.
+   * - setup and hold of D
+     - ``setup_rising`` and ``hold_rising`` against CLK, separate ``rise_constraint`` and
+       ``fall_constraint`` tables.
+   * - recovery and removal of RESET_B
+     - ``recovery_rising`` and ``removal_rising`` against CLK, ``rise_constraint``.
+   * - pulse widths
+     - ``min_pulse_width`` of CLK high (``rise_constraint``), CLK low and RESET_B low
+       (``fall_constraint``).
+   * - internal energy
+     - ``POWER_7x8ds1`` tables of Q from CLK and from RESET_B, taken over the same edges as the
+       delays, and ``passive_POWER_7x1ds1`` tables of every input edge that leaves Q unchanged,
+       one group for each state of the other inputs and Q, named by its ``when``.
+   * - leakage
+     - the 12 states in which the flop can rest (Q is 0 while RESET_B is low), each from an
+       operating point with a ``.nodeset`` on every storage node, whose Q is checked.
+
+Constraint tables are 3 x 3 (``CONSTRAINT_3x3``) over 0.0186, 0.51636 and 2.5074 ns, rows by the
+transition of the constrained pin and columns by that of CLK. Pulse-width tables are 1 x 3
+(``mpw_CONSTRAINT_3x1``) over the transition of the pulsed pin. Interpolation at 1.263 ns, between
+grid points, was not simulated here. The architecture (section 4) puts its optimism at about 40 ps.
+
+Every delay run and every probe starts from a known state. A ``.ic`` line sets the slave nodes of
+all three copies to the stored level, and the master nodes as well when CLK starts high, because
+the master is then closed. Each probe also reads Q and the three slave nodes before its first
+edge, and a wrong start state stops the build.
+
+3.1 Probes
+----------
+
+A probe is one transient at a 5 ps largest step with 0.001 pF on Q. At 20 ps the delay of Q
+moved by up to 1.8 ps, and not always in one direction, between data offsets 0.1 ps apart near one
+hold boundary (D falling at 0.51636 ns, CLK at 0.0186 ns, typical corner). At 5 ps it rose by 0.12
+to 0.14 ps for each 0.1 ps over the same 21 offsets. Times are between half-swing crossings, as
+in the delay tables. The probes of each table are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 40 22
+
+   * - table
+     - Q at start
+     - inputs
+     - Q and copies at end
+   * - setup, D rising
+     - 0
+     - D rises the value ahead of CLK
+     - 1
+   * - setup, D falling
+     - 1
+     - D falls the value ahead of CLK
+     - 0
+   * - hold, D rising
+     - 1
+     - D low at CLK, rises the value after it
+     - 0
+   * - hold, D falling
+     - 0
+     - D high at CLK, falls the value after it
+     - 1
+   * - recovery
+     - 0 (in reset)
+     - D high, RESET_B rises the value ahead of CLK
+     - 1
+   * - removal
+     - 0 (in reset)
+     - D high, RESET_B rises the value after CLK
+     - 0 throughout
+   * - CLK high
+     - 0
+     - D high, CLK high for the value
+     - 1
+   * - CLK low
+     - 0
+     - D high, CLK starts high and is low for the value
+     - 1
+   * - RESET_B low
+     - 1
+     - D high, CLK low, RESET_B low for the value
+     - 0
+
+Setup, hold, recovery and pulse-width probes pass when Q's delay from its trigger edge is at most
+1.1 times its reference and Q and the three slave nodes are within 10 % of VDD of the expected
+rail at the end of the window. The window ends three reference delays, and at least 0.5 ns, after
+the last input edge. The reference is the same run with D 2 ns ahead of the clock, or with a pulse
+2 ns plus two ramps wide, at the same clock transition. A removal probe passes when Q and the three
+slave nodes stay below 10 % of VDD from the start of the clock edge to the end of the window.
+
+A delay measure that fails, because Q never crossed half swing, makes the probe a fail. Every
+other measure must be printed, and a missing one, an ngspice error or a Q that crosses before its
+trigger stops the build with the probe's path. A pulse narrower than its two ramps is a triangle
+through the same half-swing crossings, so that at 2.5074 ns a pulse of the written width need not
+reach the rail.
+
+3.2 Search
+----------
+
+Each point is searched on its own with the convention that a larger value is safer, so a probe
+passes at and above the constraint and fails below it. The search starts from the value in the
+committed Liberty (``--warm lib``). When a probe there passes and one a resolution step below
+fails, the committed value is written after those two probes. Otherwise a first bracket is placed
+about a guess from the two nearest solved points of the row or column, extrapolated linearly in
+the transition, or found by a scan outward from 0 at the first point of a table. It is widened
+by doubling steps until a pass and a fail are both seen within -3 to +6 ns, else the table fails.
+Secant steps on Q's push-out with the Illinois correction, or halving where a fail has no delay,
+narrow it until its width is at most the resolution, the smaller of 1 ps and 10 % of the value's
+magnitude and never below 0.1 ps. The passing end is written. A pass found below a fail stops the
+table with both values.
+
+The tests of the search and the probes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 60
+
+   * - test
+     - checks
+   * - ``tests/test_search.py``
+     - edges outside the first bracket on each side, values at -2.7 ps, +-0.05 ps and 0, values
+       just inside and past -3 and +6 ns, warm starts that agree and that disagree either way, probe
+       errors, garbled and non-monotonic probes, and the choice of points for extrapolation. Three
+       cases at -2.7 ps are listed misses: they ask for a bracket of 0.1 ps, while the rule stops
+       at 0.27 ps there.
+   * - ``tests/test_flop_probes.py``
+     - probe waveforms, the push-out limit just inside and just past, a stale copy, the start
+       state, the removal level on Q and on a copy, and the reading of committed values.
+   * - ``tests/test_flop_search.py``
+     - in ngspice on the extracted cell, a probe whose delay measure fails is a fail, a removal
+       probe in which Q switches is a fail, and a copy slowed by halving the nMOS pair of the NAND
+       ahead of its master, as copy 1 and as copy 3, sets the written setup.
+
+In a run of the searches of that test outside pytest, with copy 1 slowed, the setup of D rising at
+0.0186 ns on both pins was 157.7 ps, against 110.7 ps for the cell as drawn. At 110.7 ps Q switched
+while copy 1 kept its old level, and Q's delay was 1.34 times its reference. A search judged on Q
+alone gave the same 157.7 ps on that netlist, because Q switching against one copy that has not
+switched is that much slower, so Q's own push-out already fails there.
+
+
+4. Verilog models
 =================
 
 ``jerkfree.views.verilog`` writes ``verilog/jerkfree.v`` from the typical Liberty file. Each module
@@ -104,8 +261,15 @@ whose delays are ``cell_rise`` and ``cell_fall`` at 0.0966 ns input transition a
 with ``+=>``, ``-=>`` or ``=>`` by the arc's timing sense. The file names its source and the entry
 in its banner.
 
+The module of je_dfrtmr_1 holds its state in a register written on the rising edge of CLK and
+cleared while RESET_B is low, as the Liberty ``ff`` group says. Its ``specify`` block has the CLK
+to Q and RESET_B to Q delays from the same entry, ``$setuphold`` for each edge of D, ``$recrem``
+for RESET_B and ``$width`` for CLK high, CLK low and RESET_B low, each limit from the entry at
+0.0186 ns on both pins. A timing check toggles a notifier that sets the register to x. Icarus
+Verilog reads the checks and does not perform them, and with ``-gspecify`` it warns once for each.
 
-4. Kit reference
+
+5. Kit reference
 ================
 
 ``signoff/kitref.toml`` characterises the kit cells of the composites (sg13g2_inv_1,
@@ -132,7 +296,7 @@ too.
      - 3.51
 
 
-5. Cross-checks
+6. Cross-checks
 ===============
 
 Each kind of figure that is not re-simulated by signoff's own runs is compared at one point with a
@@ -169,7 +333,22 @@ listed below. Each bound is tight enough to catch a factor of 2 or a swapped edg
      - 3 %
 
 
-6. Library cells beside kit composites
+The setup of je_dfrtmr_1 is compared in ``tests/test_flop_cross.py`` with a sweep of D in 1 ps steps
+from 5 ps below to 5 ps above the written value, in a deck written apart from the probes. The point
+is D rising at 0.51636 ns with CLK at 0.0186 ns, typical corner. The sweep passes where Q's delay
+is at most 1.1 times that with D 2 ns ahead and Q and the three slave nodes are above 90 % of VDD
+2.9 ns after the clock. Its first passing offset must lie within 1 ps of the written value and
+every later offset must pass. On the committed Liberty of 2026-12-20 the written setup was
+281.60 ps and the sweep first passed at 282.0 ps.
+
+The same file compares the passive energy of CLK at 0.0186 ns, with D low, RESET_B high and Q at 0,
+with a second run at a 1 ps step that integrates the supply charge from 0.1 to 1.2 ns less its
+leakage. The bound is 5 %, and the rising and falling edges differ by 38 %, so a swapped edge
+fails. In the run of 2026-12-20 the Liberty gave 48.73 fJ rising and 67.11 fJ falling, and the
+second run 48.87 fJ and 67.44 fJ.
+
+
+7. Library cells beside kit composites
 ======================================
 
 ``make compare`` sets each cell beside the same function built from kit cells. Delay is the worst
@@ -306,7 +485,7 @@ against 0.74 um and 1.12 um) and longer wires across its 30 sites. The cause was
 apart.
 
 
-7. Run time
+8. Run time
 ===========
 
 ``make bench-charz`` (``benchmarks/charz.py``) runs the whole characterisation of the five
@@ -362,7 +541,7 @@ The whole characterisation took 3.2 min on 8 workers and 9.3 min on 2 workers. T
 adds 42 decks, which took 36 s on 8 workers in ``make kitref``.
 
 
-8. Limits of the method
+9. Limits of the method
 =======================
 
 The points below were found while the characteriser was built and are not covered by a gate.

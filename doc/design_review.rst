@@ -90,9 +90,10 @@ voterr_parity_flag and dfrtmr_swap_pins exist.
      - Every probe starts from a known Q and passes only on a measured switch of Q. Brackets come from
        extrapolation and are widened until a pass and a fail are seen within -3 to +6 ns, else the
        deck fails. A missing measure is an error (architecture, section 4).
-     - Sequential characterisation. Unit tests with the pass edge outside the first bracket on each
-       side, and a failed-measure deck.
-     - Not built yet. Open as ``open:review:DR-6``.
+     - tests/test_search.py finds edges outside the first bracket on each side and raises when none
+       lies within -3 to +6 ns. tests/test_flop_search.py runs a probe of je_dfrtmr_1 whose delay
+       measure fails and requires a fail.
+     - In place.
    * - DR-7
      - The reject width is shortest at the fast corner (kit dlygate4sd3_1 delay 0.240 ns at ff, 0.345 ns
        at tt, 0.538 ns at ss), so a filter judged at tt and ss lets a 300 ps transient through at ff.
@@ -127,16 +128,18 @@ voterr_parity_flag and dfrtmr_swap_pins exist.
      - high
      - Per-cell table of searches and transients (architecture, section 8). Case R2-5 in section 3
        raises the counts.
-     - Characterisation steps, which report core-minutes per cell.
-     - Not built yet. Open as ``open:review:DR-10``.
+     - Characterisation steps, which report core-minutes per cell. The searches and transients of
+       je_dfrtmr_1 are counted in jerkfree characterisation and models, section 8.
+     - In place for je_dfrtmr_1. The counts of je_dftmrv_1 and je_sdfrtmr_1 come with those cells.
    * - DR-11
      - Six halvings cannot reach 1 ps from brackets 200 to 450 ps wide. Values near zero (hold
        -2.7 ps) need finer steps because the 30 % test of signoff is then under 1 ps.
      - high
      - Extrapolated brackets and secant steps that stop at the smaller of 1 ps and 10 % of the
        magnitude.
-     - Sequential characterisation unit tests.
-     - Not built yet. Open as ``open:review:DR-11``.
+     - tests/test_search.py requires values of 0.3 and 5 ns within 1 ps and -2.7 ps within
+       0.27 ps.
+     - In place.
    * - DR-12
      - A configuration of kind ``analog`` needs tt and two extremes, so study.toml could not run on two
        corners. Kitref and the study had no budget.
@@ -233,8 +236,9 @@ concern is built yet, so each row gives the rule that part must follow and the e
      - high
      - Removal gets its own pass rule. With D = 1, Q and all three copies must stay at 0 through the
        clock edge and the rest of the cycle, with no glitch above a stated level.
-     - Sequential characterisation of je_dfrtmr_1.
-     - Not built yet. Open as ``open:review:DR-6`` and ``jerkfree:arcs``.
+     - Sequential characterisation of je_dfrtmr_1. tests/test_flop_search.py requires a removal
+       probe in which Q switches to fail.
+     - In place.
    * - R2-5
      - The CI budget leaves out separate rise and fall setup and hold tables (6, 12 and 18 searches a
        grid point for je_dfrtmr_1, je_dftmrv_1 and je_sdfrtmr_1, about 21 core-minutes more a corner)
@@ -245,8 +249,8 @@ concern is built yet, so each row gives the rule that part must follow and the e
      - Both are budgeted. Each search starts from its committed value with one probe that must pass
        and one that must fail, and searches fully only if either disagrees.
      - Every step. CI prints each step's time.
-     - Not built yet. Open as ``open:budget:ci-2-cores`` until a measured 2-core run is under 60
-       minutes.
+     - The warm start is in place for je_dfrtmr_1. Open as ``open:budget:ci-2-cores`` until a
+       measured 2-core run of the finished library is under 60 minutes.
 
 
 4. Findings on the revised architecture
@@ -304,8 +308,8 @@ it.
        warm-start pair 3 fs apart disagrees from noise.
      - medium
      - A floor of 0.1 ps on the search stop, with unit tests at 0 and at +-0.05 ps.
-     - Unit tests of the sequential characteriser.
-     - Not built yet. Open as ``open:review:DR-21``.
+     - tests/test_search.py ends at 0, +0.05 and -0.05 ps within 0.1 ps.
+     - In place.
 
 
 5. Findings on the sequential redesign
@@ -361,6 +365,9 @@ findings of the review of that change are listed below with the test or run that
      - medium
      - A probe passes only when Q and all three slave nodes reach the expected level, Q within its
        10 % push-out. The removal rule reads the same nodes.
-     - Search tests of the sequential characteriser.
-     - Not built yet. Open as ``open:review:DR-25``.
+     - tests/test_flop_probes.py fails a probe in which Q switched and one copy did not.
+       tests/test_flop_search.py halves the nMOS pair of the NAND ahead of one copy's master, as
+       copy 1 and as copy 3, and requires the written setup to equal that of the search judged on
+       the slow copy alone and to exceed that of the flop as drawn.
+     - In place.
 

@@ -11,11 +11,12 @@ from pathlib import Path
 import pytest
 
 from jerkfree.views.functions import truth_table
-from jerkfree.views.verilog import ENTRY, VerilogError, main, translate, write_verilog
+from jerkfree.views.verilog import ENTRY, LIMITS, VerilogError, main, translate, write_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "verilog"
 LIBERTY = CASES / "three_cells.lib"
+FLOP = Path(__file__).resolve().parent / "cases" / "flop_dfrtmr.lib"
 
 CELLS = {
     "je_nand2_1":  (("A", "B"),      {"Y": "!(A*B)"}),
@@ -43,10 +44,27 @@ SPECIFY = {
 }
 
 
+FLOP_SPECIFY = [
+    "(posedge CLK => (Q +: D)) = (0.211, 0.191);",
+    "(negedge RESET_B => (Q +: RESET_B)) = 0.251;",
+    "$setuphold(posedge CLK, posedge D, 0.112, -0.045, notifier);",
+    "$setuphold(posedge CLK, negedge D, 0.125, -0.031, notifier);",
+    "$recrem(posedge RESET_B, posedge CLK, 0.13, -0.098, notifier);",
+    "$width(posedge CLK, 0.118, 0, notifier);",
+    "$width(negedge CLK, 0.135, 0, notifier);",
+    "$width(negedge RESET_B, 0.105, 0, notifier);",
+]
+TIMING_CHECK = re.compile(r"\s*\$(setuphold|recrem|width)\(")
+
+
 def written(tmp_path, lib=LIBERTY):
     out = tmp_path / "jerkfree.v"
     write_verilog(lib, out)
     return out.read_text()
+
+
+def specify(body):
+    return [line.strip() for line in body.split("  specify\n")[1].split("  endspecify\n")[0].splitlines()]
 
 
 def modules(text):
@@ -94,6 +112,7 @@ def test_banner(tmp_path):
     assert "// Corner    jerkfree_typ_1p20V_25C" in banner
     assert ENTRY == "cell_rise and cell_fall at 0.0966 ns input transition and 0.0085 pF load"
     assert ENTRY in banner
+    assert "Limits" not in banner
 
 
 def test_module_headers(tmp_path):
@@ -179,14 +198,32 @@ def test_command_line(tmp_path):
 # Simulation
 # -----------------------------------------------------------------------------
 
-def simulate(tmp_path, model, bench):
-    """Lines printed by the testbench, without the $finish note. A missing iverilog fails the test."""
+def timing_check_warnings(model):
+    """The warning that iverilog gives for each timing check when it elaborates specify blocks."""
+    return [f"{model}:{number}: warning: Timing checks are not supported."
+            for number, line in enumerate(Path(model).read_text().splitlines(), 1) if TIMING_CHECK.match(line)]
+
+
+def compile_messages(model, *flags, bench=None, output=None):
+    """Lines iverilog writes to stderr. A missing iverilog or a failed compile fails the test."""
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed"
+    command = ["iverilog", *flags, "-o", str(output or Path(model).with_suffix(".vvp"))]
+    command += ["-s", "tb", str(model), str(bench)] if bench else [str(model)]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    return [line.strip() for line in compiled.stderr.splitlines()]
+
+
+def simulate(tmp_path, model, bench, flags=("-gspecify",)):
+    """Lines printed by the testbench, without the $finish note.
+
+    With -gspecify, iverilog warns once for every timing check and performs none of them, so
+    exactly those warnings are allowed.
+    """
     (tmp_path / "tb.v").write_text(bench)
-    compiled = subprocess.run(["iverilog", "-gspecify", "-s", "tb", "-o", str(tmp_path / "tb.vvp"),
-                               str(model), str(tmp_path / "tb.v")], capture_output=True, text=True)
-    assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
+    messages = compile_messages(model, *flags, bench=tmp_path / "tb.v", output=tmp_path / "tb.vvp")
+    assert messages == (timing_check_warnings(model) if "-gspecify" in flags else []), messages
     run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     return [line for line in run.stdout.splitlines() if "$finish called" not in line]
@@ -329,13 +366,16 @@ def test_timing_without_table(tmp_path, table, values):
         write_verilog(lib, tmp_path / "out.v")
 
 
-@pytest.mark.parametrize("kind", ["ff", "latch"])
-def test_sequential_cell(tmp_path, kind):
+@pytest.mark.parametrize("kind, reason", [
+    ("ff", r"cell je_xnor2_1 ff \(IQ, IQN\) has no clocked_on"),
+    ("latch", r"cell je_xnor2_1 is sequential \(latch group\), and only combinational cells and single "
+              r"flip-flops are written"),
+])
+def test_sequential_cell(tmp_path, kind, reason):
     lib = variant(tmp_path, "    area : 12.7008;\n",
                   f"    area : 12.7008;\n    {kind} (IQ, IQN) {{\n      next_state : \"A\";\n    }}\n")
     line = line_of(lib, f"{kind} (IQ, IQN)")
-    with pytest.raises(VerilogError, match=rf"variant.lib:{line}: cell je_xnor2_1 is sequential "
-                                           rf"\({kind} group\)"):
+    with pytest.raises(VerilogError, match=rf"variant.lib:{line}: {reason}"):
         write_verilog(lib, tmp_path / "out.v")
 
 
@@ -391,3 +431,441 @@ def test_load_unit(tmp_path):
     lib = variant(tmp_path, "capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);")
     with pytest.raises(VerilogError, match=r"capacitive_load_unit is \(1, ff\), expected \(1, pf\)"):
         write_verilog(lib, tmp_path / "out.v")
+
+
+# -----------------------------------------------------------------------------
+# Flip-flop
+# -----------------------------------------------------------------------------
+
+def flop_variant(tmp_path, *changes):
+    """The flop Liberty with each (old, new, count) applied in turn."""
+    path = tmp_path / "variant.lib"
+    text = FLOP.read_text()
+    for old, new, count in changes:
+        assert text.count(old) == count, old
+        text = text.replace(old, new)
+    path.write_text(text)
+    return path
+
+
+def delay_table(kind, base):
+    """A 7x8 table group of distinct values, indented for a timing group of an output pin."""
+    rows = ", \\\n".join(f'            "{", ".join(f"{base + 0.01 * row + 0.001 * col:.4f}" for col in range(8))}"'
+                         for row in range(7))
+    return f"        {kind} (TIMING_DELAY_7x8ds1) {{\n          values ( \\\n{rows} \\\n          );\n        }}\n"
+
+
+# Q_N with a clock arc and a preset arc from RESET_B, as the kit's sg13g2_dfrbp_1 has them
+INVERSE_PIN = (
+    "    pin (Q_N) {\n"
+    "      direction : \"output\";\n"
+    "      function : \"IQN\";\n"
+    "      timing () {\n"
+    "        related_pin : \"CLK\";\n"
+    "        timing_sense : non_unate;\n"
+    "        timing_type : rising_edge;\n"
+    + delay_table("cell_rise", 0.3000) + delay_table("cell_fall", 0.3200) +
+    "      }\n"
+    "      timing () {\n"
+    "        related_pin : \"RESET_B\";\n"
+    "        timing_sense : negative_unate;\n"
+    "        timing_type : preset;\n"
+    + delay_table("cell_rise", 0.3400) +
+    "      }\n"
+    "    }\n"
+)
+
+
+def test_flop_banner(tmp_path):
+    banner = written(tmp_path, FLOP).split("`timescale")[0]
+    assert LIMITS == ("rise_constraint and fall_constraint at 0.0186 ns constrained and 0.0186 ns "
+                      "related pin transition")
+    assert f"// Delays    {ENTRY}\n// Limits    {LIMITS}\n" in banner
+
+
+def test_flop_module(tmp_path):
+    text = written(tmp_path, FLOP)
+    assert list(modules(text)) == ["je_dfrtmr_1"]
+    assert (
+        "module je_dfrtmr_1 (Q, CLK, D, RESET_B);\n"
+        "  output Q;\n"
+        "  input  CLK, D, RESET_B;\n"
+        "  reg    IQ, notifier;\n"
+        "\n"
+        "  always @(posedge CLK or negedge RESET_B)\n"
+        "    if (~RESET_B) IQ <= 1'b0;\n"
+        "    else          IQ <= D;\n"
+        "\n"
+        "  always @(notifier) IQ <= 1'bx;\n"
+        "\n"
+        "  assign Q = IQ;\n"
+        "\n"
+        "  specify\n"
+    ) in text
+    assert text.endswith("  endspecify\nendmodule\n`endcelldefine\n")
+
+
+def test_flop_specify(tmp_path):
+    assert specify(modules(written(tmp_path, FLOP))["je_dfrtmr_1"]) == FLOP_SPECIFY
+
+
+def test_flop_inverse_output(tmp_path):
+    lib = flop_variant(tmp_path, ("    pin (CLK) {\n", INVERSE_PIN + "    pin (CLK) {\n", 1))
+    body = modules(written(tmp_path, lib))["je_dfrtmr_1"]
+    assert "(Q, Q_N, CLK, D, RESET_B);\n  output Q, Q_N;\n" in body
+    assert "  reg    IQ, notifier;\n  wire   IQN;\n" in body
+    assert "  assign IQN = ~IQ;\n\n  assign Q   = IQ;\n  assign Q_N = IQN;\n" in body
+    assert specify(body)[:4] == [
+        "(posedge CLK => (Q +: D)) = (0.211, 0.191);",
+        "(negedge RESET_B => (Q +: RESET_B)) = 0.251;",
+        "(posedge CLK => (Q_N -: D)) = (0.311, 0.331);",
+        "(negedge RESET_B => (Q_N -: RESET_B)) = 0.351;",
+    ]
+
+
+def test_flop_falling_clock(tmp_path):
+    lib = flop_variant(tmp_path, ('clocked_on : "CLK";', 'clocked_on : "!CLK";', 1),
+                       ("rising_edge", "falling_edge", 1), ("_rising;", "_falling;", 4))
+    body = modules(written(tmp_path, lib))["je_dfrtmr_1"]
+    assert "  always @(negedge CLK or negedge RESET_B)\n" in body
+    clocked = [line.replace("posedge CLK", "negedge CLK") for line in FLOP_SPECIFY[:5]]
+    assert specify(body) == clocked + FLOP_SPECIFY[5:]
+
+
+def test_flop_preset(tmp_path):
+    lib = flop_variant(tmp_path, ('clear : "!RESET_B";', 'preset : "!RESET_B";', 1),
+                       ("timing_sense : positive_unate;\n        timing_type : clear;\n        cell_fall",
+                        "timing_sense : negative_unate;\n        timing_type : preset;\n        cell_rise", 1))
+    body = modules(written(tmp_path, lib))["je_dfrtmr_1"]
+    assert "    if (~RESET_B) IQ <= 1'b1;\n" in body
+    assert specify(body)[1] == "(negedge RESET_B => (Q -: RESET_B)) = 0.251;"
+
+
+def test_flop_without_reset(tmp_path):
+    text = FLOP.read_text().replace('      clear : "!RESET_B";\n', "")
+    arc = text.index('      timing () {\n        related_pin : "RESET_B";\n        timing_sense : positive_unate;')
+    text = text[:arc] + text[text.index('      internal_power () {\n        related_pin : "CLK";'):]
+    pin = text.index("    pin (RESET_B) {")
+    text = text[:pin] + '    pin (RESET_B) {\n      direction : "input";\n    }\n  }\n}\n'
+    (tmp_path / "variant.lib").write_text(text)
+    body = modules(written(tmp_path, tmp_path / "variant.lib"))["je_dfrtmr_1"]
+    assert "  always @(posedge CLK)\n    IQ <= D;\n" in body
+    assert specify(body) == [FLOP_SPECIFY[0], *FLOP_SPECIFY[2:4], *FLOP_SPECIFY[5:7]]
+
+
+@pytest.mark.parametrize("old, new, line", [
+    ('"0.1120, 0.0910, 0.0530"', '"0.1170, 0.0910, 0.0530"',
+     "$setuphold(posedge CLK, posedge D, 0.117, -0.045, notifier);"),
+    ('"-0.0310, 0.0180, 0.0650"', '"-0.0390, 0.0180, 0.0650"',
+     "$setuphold(posedge CLK, negedge D, 0.125, -0.039, notifier);"),
+    ('"0.1300, 0.0700, 0.0150"', '"0.1400, 0.0700, 0.0150"',
+     "$recrem(posedge RESET_B, posedge CLK, 0.14, -0.098, notifier);"),
+    ('"0.1350, 0.6400, 2.0800"', '"0.1450, 0.6400, 2.0800"', "$width(negedge CLK, 0.145, 0, notifier);"),
+    ('"0.1050, 0.6100, 2.0500"', '"0.1000, 0.6100, 2.0500"', "$width(negedge RESET_B, 0.1, 0, notifier);"),
+    ('"0.1900, 0.1910', '"0.1900, 0.1950', "(posedge CLK => (Q +: D)) = (0.211, 0.195);"),
+], ids=["setup", "hold", "recovery", "clock low", "reset low", "clock to Q fall"])
+def test_flop_chosen_entry(tmp_path, old, new, line):
+    lib = flop_variant(tmp_path, (old, new, 1))
+    assert line in specify(modules(written(tmp_path, lib))["je_dfrtmr_1"])
+
+
+@pytest.mark.parametrize("old, new", [
+    ('"0.1120, 0.0910, 0.0530"', '"0.1120, 0.0970, 0.0530"'),
+    ('"0.2720, 0.1860, 0.1410"', '"0.2790, 0.1860, 0.1410"'),
+    ('"-0.0450, -0.0120, 0.0270"', '"-0.0450, -0.0190, 0.0270"'),
+    ('"0.1180, 0.6250, 2.0700"', '"0.1180, 0.6290, 2.0700"'),
+    ('"0.1800, 0.1810', '"0.1800, 0.1890'),
+    ('"0.1900, 0.1910, 0.1920', '"0.1900, 0.1910, 0.1990'),
+], ids=["setup related", "setup constrained", "hold related", "pulse", "delay row", "delay column"])
+def test_flop_other_entry(tmp_path, old, new):
+    lib = flop_variant(tmp_path, (old, new, 1))
+    assert specify(modules(written(tmp_path, lib))["je_dfrtmr_1"]) == FLOP_SPECIFY
+
+
+@pytest.mark.parametrize("index, accepted", [("0.0186000005", True), ("0.018600002", False)],
+                         ids=["within tolerance", "just past"])
+def test_flop_constraint_index(tmp_path, index, accepted):
+    lib = flop_variant(tmp_path, ('("0.0186, 0.51636, 2.5074")', f'("{index}, 0.51636, 2.5074")', 16))
+    if accepted:
+        assert specify(modules(written(tmp_path, lib))["je_dfrtmr_1"]) == FLOP_SPECIFY
+    else:
+        with pytest.raises(VerilogError, match=r"cell je_dfrtmr_1 input CLK timing group \(min_pulse_width\) "
+                                               r"rise_constraint has no constrained_pin_transition index "
+                                               r"entry 0.0186"):
+            write_verilog(lib, tmp_path / "out.v")
+
+
+def test_flop_beside_combinational(tmp_path):
+    cells, flop = LIBERTY.read_text(), FLOP.read_text()
+    start = flop.index("  cell (je_dfrtmr_1)")
+    both = (flop[:start] + cells[cells.index("  lu_table_template (TIMING_DELAY_3x3)"):cells.rindex("}")]
+            + flop[start:])
+    (tmp_path / "both.lib").write_text(both)
+    (tmp_path / "alone").mkdir()
+    combined, alone = modules(written(tmp_path, tmp_path / "both.lib")), modules(written(tmp_path / "alone"))
+    assert list(combined) == [*CELLS, "je_dfrtmr_1"]
+    assert all(combined[name] == alone[name] for name in CELLS)
+
+
+# -----------------------------------------------------------------------------
+# Flip-flop simulation
+# -----------------------------------------------------------------------------
+
+FLOP_BENCH = """`timescale 1ns/1ps
+module tb;
+  reg CLK, D, RESET_B;
+  wire Q;
+  je_dfrtmr_1 dut (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B));
+  initial begin
+    CLK = 0; D = 1; RESET_B = 1;
+    #5 $display("power-up %b", Q);
+    #5 CLK = 1;
+    #5 $display("capture 1 %b", Q);
+    #5 CLK = 0; D = 0;
+    #5 $display("falling edge %b", Q);
+    #5 CLK = 1;
+    #5 $display("capture 0 %b", Q);
+    #5 CLK = 0; D = 1;
+    #5 CLK = 1;
+    #5 $display("capture 1 %b", Q);
+    #5 RESET_B = 0;
+    #5 $display("clear %b", Q);
+    #5 CLK = 0;
+    #5 CLK = 1;
+    #5 $display("clock while cleared %b", Q);
+    #5 RESET_B = 1;
+    #5 $display("release %b", Q);
+    #5 CLK = 0;
+    #5 CLK = 1;
+    #5 $display("capture after release %b", Q);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("flags", [("-g2012",), ("-g2012", "-gspecify")], ids=["g2012", "gspecify"])
+def test_flop_simulated_behaviour(tmp_path, flags):
+    model = tmp_path / "jerkfree.v"
+    write_verilog(FLOP, model)
+    assert simulate(tmp_path, model, FLOP_BENCH, flags) == [
+        "power-up x",
+        "capture 1 1",
+        "falling edge 1",
+        "capture 0 0",
+        "capture 1 1",
+        "clear 0",
+        "clock while cleared 0",
+        "release 0",
+        "capture after release 1",
+    ]
+
+
+def test_flop_simulated_delays(tmp_path):
+    model = tmp_path / "jerkfree.v"
+    write_verilog(FLOP, model)
+    bench = (
+        "`timescale 1ns/1ps\n"
+        "module tb;\n"
+        "  reg CLK, D, RESET_B;\n"
+        "  wire Q;\n"
+        "  je_dfrtmr_1 dut (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B));\n"
+        "  initial begin\n"
+        "    CLK = 0; D = 0; RESET_B = 0;\n"
+        "    #5 RESET_B = 1; D = 1;\n"
+        "    #5 CLK = 1;\n"
+        "    #5 CLK = 0; D = 0;\n"
+        "    #5 CLK = 1;\n"
+        "    #5 CLK = 0; D = 1;\n"
+        "    #5 CLK = 1;\n"
+        "    #5 RESET_B = 0;\n"
+        "    #5 $finish;\n"
+        "  end\n"
+        "  always @(Q) if ($realtime > 1) $display(\"%.3f %b\", $realtime, Q);\n"
+        "endmodule\n"
+    )
+
+    # Q rises 0.211 ns and falls 0.191 ns after CLK rises, and falls 0.251 ns after RESET_B falls
+    assert simulate(tmp_path, model, bench) == ["10.211 1", "20.191 0", "30.211 1", "35.251 0"]
+
+
+def test_flop_notifier(tmp_path):
+    model = tmp_path / "jerkfree.v"
+    write_verilog(FLOP, model)
+    violation = '    dut.notifier = 1\'b0;\n    #5 $display("violation %b", Q);\n'
+    bench = FLOP_BENCH.replace("    #5 CLK = 0; D = 0;\n", violation + "    #5 CLK = 0; D = 0;\n", 1)
+    assert simulate(tmp_path, model, bench, ("-g2012",))[1:4] == ["capture 1 1", "violation x", "falling edge x"]
+
+
+def test_flop_inverse_simulated(tmp_path):
+    lib = flop_variant(tmp_path, ("    pin (CLK) {\n", INVERSE_PIN + "    pin (CLK) {\n", 1))
+    model = tmp_path / "jerkfree.v"
+    write_verilog(lib, model)
+    bench = (FLOP_BENCH.replace("  wire Q;\n", "  wire Q, Q_N;\n").replace(".Q(Q), ", ".Q(Q), .Q_N(Q_N), ")
+             .replace(', Q);', ', Q, Q_N);').replace(' %b", ', ' %b %b", '))
+    assert simulate(tmp_path, model, bench)[1:6] == [
+        "capture 1 1 0", "falling edge 1 0", "capture 0 0 1", "capture 1 1 0", "clear 0 1"]
+
+
+def test_flop_compiles(tmp_path):
+    model = tmp_path / "jerkfree.v"
+    write_verilog(FLOP, model)
+    assert compile_messages(model, "-g2012", "-Wall") == []
+    warnings = timing_check_warnings(model)
+    assert len(warnings) == 6
+    assert compile_messages(model, "-g2012", "-gspecify", "-Wall") == warnings
+
+
+def test_negative_limits_draw_no_message(tmp_path):
+    """iverilog takes negative limits as it takes positive ones, so they are written unclamped."""
+    lib = flop_variant(tmp_path, ('"-0.0450,', '"0.0450,', 1), ('"-0.0310,', '"0.0310,', 1),
+                       ('"-0.0980,', '"0.0980,', 1))
+    positive = tmp_path / "positive" / "jerkfree.v"
+    write_verilog(lib, positive)
+    negative = tmp_path / "negative" / "jerkfree.v"
+    write_verilog(FLOP, negative)
+    assert "-0.045" in negative.read_text() and "-0.0" not in positive.read_text()
+    for flags in (("-g2012",), ("-g2012", "-gspecify")):
+        messages = [compile_messages(model, *flags) for model in (positive, negative)]
+        assert [line.replace(str(negative), str(positive)) for line in messages[1]] == messages[0]
+
+
+# -----------------------------------------------------------------------------
+# Flip-flop faults
+# -----------------------------------------------------------------------------
+
+def drop_group(text, position):
+    """The text without the group whose head is on the line at the position, and without that line."""
+    start = text.rindex("\n", 0, position) + 1
+    depth, position = 0, start
+    while True:
+        position = min(index for index in (text.find("{", position), text.find("}", position)) if index >= 0)
+        depth += 1 if text[position] == "{" else -1
+        position += 1
+        if depth == 0:
+            return text[:start] + text[position + 1:]
+
+
+FLOP_GROUP = 'ff (IQ,IQN) {\n      clear : "!RESET_B";\n      clocked_on : "CLK";\n      next_state : "D";\n    }\n'
+
+
+@pytest.mark.parametrize("old, new, marker, reason", [
+    (FLOP_GROUP, 'latch (IQ,IQN) {\n      enable : "CLK";\n      data_in : "D";\n    }\n', "latch (IQ,IQN)",
+     r"cell je_dfrtmr_1 is sequential \(latch group\), and only combinational cells and single flip-flops"),
+    ("ff (IQ,IQN)", "ff_bank (IQ,IQN,4)", "ff_bank", r"cell je_dfrtmr_1 is sequential \(ff_bank group\)"),
+    ("ff (IQ,IQN)", "latch_bank (IQ,IQN,4)", "latch_bank", r"cell je_dfrtmr_1 is sequential \(latch_bank group\)"),
+    (FLOP_GROUP, FLOP_GROUP + "    statetable (\"D CLK\", \"IQ\") {\n      table : \"H R : - : H\";\n    }\n",
+     "statetable", r"cell je_dfrtmr_1 is sequential \(statetable group\)"),
+    (FLOP_GROUP, FLOP_GROUP + "    " + FLOP_GROUP.replace("IQ,IQN", "IR,IRN"), "ff (IR,IRN)",
+     r"cell je_dfrtmr_1 has 2 ff groups, and only one is written"),
+    ('      clocked_on : "CLK";\n', "", "ff (IQ,IQN)", r"cell je_dfrtmr_1 ff \(IQ, IQN\) has no clocked_on"),
+    ('      next_state : "D";\n', "", "ff (IQ,IQN)", r"cell je_dfrtmr_1 ff \(IQ, IQN\) has no next_state"),
+    ('clocked_on : "CLK";', 'clocked_on : "CLK&D";', "clocked_on",
+     r'ff \(IQ, IQN\) clocked_on "CLK&D" must be one input pin or its negation'),
+    ('clear : "!RESET_B";', 'clear : "!!RESET_B";', "clear :",
+     r'ff \(IQ, IQN\) clear "!!RESET_B" must be one input pin or its negation'),
+    ('clocked_on : "CLK";', 'clocked_on : "CLK";\n      preset : "D";', "preset",
+     r"ff \(IQ, IQN\) has both clear and preset, and only one of them is written"),
+    ('clocked_on : "CLK";', 'clocked_on : "CLK";\n      clocked_on_also : "D";', "clocked_on_also",
+     r"ff \(IQ, IQN\) has clocked_on_also, which is not read"),
+    ('next_state : "D";', 'next_state : "D";\n      next_state : "D";', None,
+     r"ff \(IQ, IQN\) repeats next_state, first at line \d+"),
+    ('next_state : "D";', 'next_state : "IQN";', "next_state",
+     r"ff \(IQ, IQN\) next_state: unknown pin name 'IQN'"),
+    ("pin (D)", "pin (notifier)", "ff (IQ,IQN)", r"pin notifier has the name of a state or of the notifier"),
+    ('function : "IQ";', 'function : "IQ&D";', "function",
+     r"output Q has function IQ&D, and a flip-flop output must be IQ or IQN"),
+    ("timing_type : rising_edge;", "timing_type : falling_edge;", None,
+     r"output Q timing group \(falling_edge from CLK\) does not match clocked_on, whose edge is posedge CLK"),
+    ('clear : "!RESET_B";', 'preset : "!RESET_B";', None,
+     r"output Q timing group \(clear from RESET_B\): RESET_B sets Q to 1, which is a preset arc"),
+    ('clear : "!RESET_B";', 'clear : "RESET_B";', "positive_unate",
+     r"output Q timing group \(clear from RESET_B\) has timing_sense positive_unate, and posedge RESET_B "
+     r"makes Q fall"),
+    ("timing_type : hold_rising;", "timing_type : non_seq_hold_rising;", "non_seq_hold_rising",
+     r"input D timing group has timing_type non_seq_hold_rising, which is not written"),
+    ('related_pin : "CLK";\n        timing_type : setup_rising;', 'related_pin : "RESET_B";\n        '
+     'timing_type : setup_rising;', None,
+     r"input D timing group \(setup_rising\) is related to posedge RESET_B, and the flop is clocked on posedge CLK"),
+    ('"-0.0450, -0.0120, 0.0270"', '"-0.0450, -0.01x0, 0.0270"', None, r"'-0.01x0' is not a number"),
+    ('"0.1120, 0.0910, 0.0530"', '"0.1120, 0.0910, 0.0530, 0.0100"', None,
+     r"input D timing group \(setup_rising\) rise_constraint has rows of 4 3 3 values, expected 3 rows of 3 "
+     r"to match index_1 and index_2"),
+    ('"0.1180, 0.6250, 2.0700"', '"0.1180, 0.6250, 2.0700", "0.1190, 0.6260, 2.0710"', None,
+     r"input CLK timing group \(min_pulse_width\) rise_constraint has rows of 3 3 values, expected 1 row of 3 "
+     r"to match index_1"),
+    ("variable_1 : constrained_pin_transition;\n    index_1",
+     "variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
+     "    variable_3 : total_output_net_capacitance;\n    index_1", "lu_table_template (mpw_CONSTRAINT_3x1)",
+     r"template mpw_CONSTRAINT_3x1 of .* declares variable_1, variable_2, variable_3, expected variable_1 and "
+     r"at most variable_2"),
+    ('index_1 ("0.0186, 0.51636, 2.5074");\n    index_2 ("0.0186, 0.51636, 2.5074");\n  }\n',
+     'index_1 ("0.0186, 2.5074, 0.51636");\n    index_2 ("0.0186, 0.51636, 2.5074");\n  }\n',
+     '("0.0186, 2.5074, 0.51636")',
+     r"input RESET_B timing group \(recovery_rising\) rise_constraint index_1 does not rise from entry to entry"),
+    ("timing_type : recovery_rising;\n        rise_constraint",
+     "timing_type : recovery_rising;\n        fall_constraint", None,
+     r"input RESET_B recovery_rising timing group has no rise_constraint"),
+    ("rise_constraint (mpw_CONSTRAINT_3x1)", "rise_constraint (mpw_CONSTRAINT_3x2)", "mpw_CONSTRAINT_3x2",
+     r"input CLK timing group \(min_pulse_width\) rise_constraint names no lu_table_template of the library"),
+], ids=["latch", "ff_bank", "latch_bank", "statetable", "two ff", "no clocked_on", "no next_state",
+        "clock of two pins", "double negation", "clear and preset", "clocked_on_also", "repeated attribute",
+        "state in next_state", "notifier clash", "output of state and input", "falling edge arc",
+        "preset with a clear arc", "active-high clear", "unknown timing type", "setup to another pin",
+        "garbled value", "one value more", "one row more", "3-D template", "falling index",
+        "recovery on the wrong edge", "unknown template"])
+def test_flop_refused(tmp_path, old, new, marker, reason):
+    lib = flop_variant(tmp_path, (old, new, 1))
+    line = rf"{line_of(lib, marker)}" if marker else r"\d+"
+    with pytest.raises(VerilogError, match=rf"variant.lib:{line}: .*{reason}"):
+        write_verilog(lib, tmp_path / "out.v")
+
+
+def timing_line(path, marker):
+    """Number of the line that opens the timing group holding the first line with the marker."""
+    lines = path.read_text().splitlines()
+    number = line_of(path, marker)
+    return next(at for at in range(number, 0, -1) if lines[at - 1].strip() == "timing () {")
+
+
+@pytest.mark.parametrize("anchor, head, marker, reason", [
+    ('"-0.3390, -0.3250, -0.2980"', "fall_constraint", "timing_type : hold_rising",
+     r"input D timing group \(hold_rising\) has no fall_constraint"),
+    ("timing_type : setup_rising", "fall_constraint", "timing_type : setup_rising",
+     r"input D timing group \(setup_rising\) has no fall_constraint"),
+    ("timing_type : recovery_rising", "rise_constraint", "timing_type : recovery_rising",
+     r"input RESET_B timing group \(recovery_rising\) has no rise_constraint or fall_constraint"),
+    ('"0.1180, 0.6250, 2.0700"', "fall_constraint", "timing_type : min_pulse_width",
+     r"input CLK min_pulse_width timing group has no fall_constraint"),
+    ("pin (Q)", "cell_fall", "timing_type : rising_edge",
+     r"output Q timing group \(rising_edge from CLK\) has 0 cell_fall tables, expected exactly one"),
+], ids=["hold fall", "setup fall", "recovery", "clock low pulse", "clock to Q fall"])
+def test_flop_missing_table(tmp_path, anchor, head, marker, reason):
+    lib = tmp_path / "variant.lib"
+    text = FLOP.read_text()
+    lib.write_text(drop_group(text, text.index(head, text.index(anchor))))
+    with pytest.raises(VerilogError, match=rf"variant.lib:{timing_line(lib, marker)}: .*{reason}"):
+        write_verilog(lib, tmp_path / "out.v")
+
+
+@pytest.mark.parametrize("anchor, marker, reason", [
+    ("timing_type : removal_rising", "pin (RESET_B)", r"input RESET_B has no removal_rising timing group"),
+    ("timing_type : hold_rising", "pin (D)", r"input D has no hold_rising timing group"),
+    ('related_pin : "RESET_B";\n        timing_type : min_pulse_width', "pin (RESET_B)",
+     r"input RESET_B has no min_pulse_width timing group"),
+], ids=["removal", "hold", "reset pulse"])
+def test_flop_missing_timing_group(tmp_path, anchor, marker, reason):
+    text = FLOP.read_text()
+    lib = tmp_path / "variant.lib"
+    lib.write_text(drop_group(text, text.rindex("timing () {", 0, text.index(anchor))))
+    with pytest.raises(VerilogError, match=rf"variant.lib:{line_of(lib, marker)}: .*{reason}"):
+        write_verilog(lib, tmp_path / "out.v")
+
+
+def test_flop_command_line(tmp_path):
+    out = tmp_path / "verilog" / "jerkfree.v"
+    result = subprocess.run([sys.executable, "-m", "jerkfree.views.verilog", "--lib", str(FLOP), "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "1 modules" in result.stderr
+    assert out.read_text() == written(tmp_path, FLOP)

@@ -5,6 +5,7 @@
 // Liberty   build/lib/jerkfree_typ_1p20V_25C.lib
 // Corner    jerkfree_typ_1p20V_25C
 // Delays    cell_rise and cell_fall at 0.0966 ns input transition and 0.0085 pF load
+// Limits    rise_constraint and fall_constraint at 0.0186 ns constrained and 0.0186 ns related pin transition
 
 `timescale 1ns/1ps
 `celldefine
@@ -86,6 +87,34 @@ module je_voterr_1 (Y, ERR, A, B, C);
     (A => ERR) = (0.139637, 0.186377);
     (B => ERR) = (0.144552, 0.200789);
     (C => ERR) = (0.151324, 0.20699);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
+module je_dfrtmr_1 (Q, CLK, D, RESET_B);
+  output Q;
+  input  CLK, D, RESET_B;
+  reg    IQ, notifier;
+
+  always @(posedge CLK or negedge RESET_B)
+    if (~RESET_B) IQ <= 1'b0;
+    else          IQ <= D;
+
+  always @(notifier) IQ <= 1'bx;
+
+  assign Q = IQ;
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.385279, 0.364181);
+    (negedge RESET_B => (Q +: RESET_B)) = 0.177709;
+    $setuphold(posedge CLK, posedge D, 0.111287, -0.0546875, notifier);
+    $setuphold(posedge CLK, negedge D, 0.0137479, 0.0285749, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.116979, -0.0643421, notifier);
+    $width(posedge CLK, 0.147424, 0, notifier);
+    $width(negedge CLK, 0.156874, 0, notifier);
+    $width(negedge RESET_B, 0.122538, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

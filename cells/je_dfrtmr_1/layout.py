@@ -17,6 +17,14 @@ PMOS = 0.75
 COPIES = (1, 2, 3)
 STORAGE = {"master": ("m{k}", "m{k}n"), "slave": ("q{k}", "q{k}n")}
 
+# Liberty of the flop, and the level of each storage node while its copy
+# holds a one. The characteriser reads the slave node of Q's polarity in every
+# copy and sets all of them at the start of a probe.
+FUNCTION = {"Q": "IQ"}
+FLOP = {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+HOLDING_ONE = {"m{k}": 0, "m{k}n": 1, "q{k}": 1, "q{k}n": 0}
+READ = "q{k}"
+
 
 def copy(k):
     c = lambda name: name.format(k=k)

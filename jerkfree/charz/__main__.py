@@ -9,12 +9,21 @@ import sys
 import time
 from pathlib import Path
 
+import os
+from concurrent.futures import ThreadPoolExecutor
+
 from ..kit import kit_lef
 from .cells import kit_cell, library_cell, read_areas
+from .constraints import characterise_table, committed
 from .corners import INDEX, CharzError, read_corners
 from .decks import POINT_MEASURES, PIN_MEASURES, STEP, arc_deck, leakage_deck, pins_deck
+from .flop import is_flop, library_flop
+from .flopdecks import (EDGE_MEASURES, LEAKAGE_MEASURES, PASSIVE_MEASURES, PASSIVE_TRANSITIONS, flop_arc_deck,
+                        flop_arcs, flop_leakage_deck, leakage_states, passive_deck, passives)
+from .floplib import FlopResults, flop_arc_tables, flop_group, flop_leakages, flop_templates, passive_energies
 from .liberty import cell_group, library_text
-from .run import TIMEOUT, run_all
+from .probes import tables as constraint_tables
+from .run import TIMEOUT, run_deck
 from .tables import arc_tables, leakages, pin_capacitances
 
 log = logging.getLogger("jerkfree.charz")
@@ -52,6 +61,46 @@ def plan(cells, corners, runs, step=STEP, index=INDEX):
     return sorted(jobs, key=lambda job: -len(job[1]))
 
 
+def plan_flop(flop, corner, runs, step=STEP, index=INDEX):
+    folder = Path(runs) / corner.name / flop.name
+    cells = [(row, col) for row in range(len(index.transitions)) for col in range(len(index.loads))]
+    jobs = []
+    for arc in flop_arcs(flop):
+        for side in range(len(arc.states)):
+            expected = [("point", str(side), str(row), str(col)) for row, col in cells]
+            jobs.append((flop_arc_deck(folder, flop, corner, arc, side, step, index), expected, EDGE_MEASURES))
+    for passive in passives(flop):
+        expected = [("point", str(row)) for row in range(len(PASSIVE_TRANSITIONS))]
+        jobs.append((passive_deck(folder, flop, corner, passive, step), expected, PASSIVE_MEASURES))
+    for q in (0, 1):
+        expected = [("vector", str(vector), str(q)) for vector, state_q in leakage_states(flop) if state_q == q]
+        jobs.append((flop_leakage_deck(folder, flop, corner, q), expected, LEAKAGE_MEASURES))
+    nodeset = flop.nodeset(0, corner.vdd)
+    jobs.append((pins_deck(folder / "pins", flop, corner, step, (nodeset,)), pin_points(flop), PIN_MEASURES))
+    return jobs
+
+
+def assemble_flop(flop, corner, outcomes, constraints, index=INDEX):
+    arcs, passive, per_q, capacitances = {}, {}, {}, None
+    for outcome in outcomes:
+        deck = outcome.deck
+        if deck.kind == "flop-arc":
+            arc, side = deck.arc
+            arcs.setdefault(arc.name, (arc, {}))[1][side] = outcome.points
+        elif deck.kind == "flop-passive":
+            passive[deck.arc] = passive_energies(deck.arc, outcome.points, corner.vdd, deck.path)
+        elif deck.kind == "flop-leakage":
+            per_q[deck.arc] = outcome.points
+        elif deck.kind == "pins":
+            capacitances = pin_capacitances(flop, outcome.points, corner.vdd, deck.path)
+    source = Path(outcomes[0].deck.path).parent.parent
+    tables = {name: flop_arc_tables(arc, per_side, corner.vdd, source, index)
+              for name, (arc, per_side) in arcs.items()}
+    leakage = flop_leakages(flop, per_q, corner.vdd, source)
+    results = FlopResults(tables, passive, leakage, capacitances, {found.table.name: found for found in constraints})
+    return flop_group(flop, results, index)
+
+
 def assemble(cell, corner, outcomes, index=INDEX):
     arcs, capacitances, leakage = [], None, None
     for outcome in outcomes:
@@ -67,30 +116,71 @@ def assemble(cell, corner, outcomes, index=INDEX):
     return cell_group(cell, arcs, capacitances, leakage, index)
 
 
-def write_times(path, outcomes):
+def write_times(path, outcomes, constraints=(), searches=()):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(("corner", "cell", "kind", "deck", "seconds"))
+        writer.writerow(("corner", "cell", "kind", "deck", "seconds", "probes", "warm"))
         for outcome in outcomes:
             deck = outcome.deck
-            writer.writerow((deck.corner, deck.cell, deck.kind, deck.path, f"{outcome.seconds:.2f}"))
+            writer.writerow((deck.corner, deck.cell, deck.kind, deck.path, f"{outcome.seconds:.2f}", "", ""))
+        for (result, _), (flop, corner, table, _) in zip(constraints, searches):
+            if result is not None:
+                writer.writerow((corner.name, flop.name, "constraint", table.name, f"{result.seconds:.2f}",
+                                 result.probes + len(result.references), result.warm))
+
+
+def _search(flop, corner, table, runs, warm, ngspice):
+    try:
+        return characterise_table(flop, corner, table, Path(runs) / corner.name / flop.name / table.name, warm,
+                                  ngspice), ""
+    except CharzError as error:
+        return None, str(error)
 
 
 def characterise(cells, corners, library, out, runs, workers=None, step=STEP, ngspice="ngspice",
-                 timeout=TIMEOUT, index=INDEX):
-    """Liberty files for every corner, written only when every deck of every cell succeeded."""
+                 timeout=TIMEOUT, index=INDEX, flops=(), warm=None):
+    """Liberty files for every corner, written only when every deck and search of every cell succeeded.
+
+    Searches and decks share one pool, and the searches, which are the longest jobs, start first.
+    warm: folder of the committed Liberty files, whose constraint values start each search.
+    """
     began = time.monotonic()
     jobs = plan(cells, corners, runs, step, index)
-    log.info("%d decks for %d cells at %d corners", len(jobs), len(cells), len(corners))
-    outcomes = run_all(jobs, workers, ngspice, timeout)
-    write_times(Path(runs) / "times.csv", outcomes)
+    for corner in corners:
+        for flop in flops:
+            jobs += plan_flop(flop, corner, runs, step, index)
+    searches = []
+    for corner in corners:
+        for flop in flops:
+            values = committed(Path(warm) / f"{library}_{corner.name}.lib", flop.name) if warm else {}
+            for table in constraint_tables(flop):
+                searches.append((flop, corner, table, values.get((table.pin, table.related, table.timing_type,
+                                                                   table.edge))))
+    log.info("%d decks and %d constraint tables for %d cells at %d corners", len(jobs), len(searches),
+             len(cells) + len(flops), len(corners))
+
+    workers = workers or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = [pool.submit(_search, flop, corner, table, runs, start, ngspice)
+                 for flop, corner, table, start in searches]
+        futures = [pool.submit(run_deck, deck, expected, names, ngspice, timeout) for deck, expected, names in jobs]
+        outcomes = [future.result() for future in futures]
+        constraints = [future.result() for future in found]
+    for outcome in outcomes:
+        if outcome.error:
+            log.error("%s", outcome.error)
+    write_times(Path(runs) / "times.csv", outcomes, constraints, searches)
 
     failed = [outcome for outcome in outcomes if outcome.error]
-    if failed:
+    errors = [error for _, error in constraints if error]
+    for error in errors:
+        log.error("%s", error)
+    if failed or errors:
         names = sorted({(outcome.deck.cell, outcome.deck.corner) for outcome in failed})
-        raise CharzError(f"{len(failed)} of {len(outcomes)} decks failed ({', '.join('/'.join(n) for n in names)}); "
-                         f"first: {failed[0].error}")
+        first = failed[0].error if failed else errors[0]
+        raise CharzError(f"{len(failed)} of {len(outcomes)} decks failed and {len(errors)} of {len(constraints)} "
+                         f"constraint tables failed ({', '.join('/'.join(n) for n in names)}); first: {first}")
 
     written = []
     for corner in corners:
@@ -99,13 +189,19 @@ def characterise(cells, corners, library, out, runs, workers=None, step=STEP, ng
             ours = [outcome for outcome in outcomes
                     if outcome.deck.cell == cell.name and outcome.deck.corner == corner.name]
             groups.append(assemble(cell, corner, ours, index))
+        for flop in flops:
+            ours = [outcome for outcome in outcomes
+                    if outcome.deck.cell == flop.name and outcome.deck.corner == corner.name]
+            tables = [result for (result, _), (owner, at, _, _) in zip(constraints, searches)
+                      if owner is flop and at is corner]
+            groups.append(assemble_flop(flop, corner, ours, tables, index))
         name = f"{library}_{corner.name}"
         path = Path(out) / f"{name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(library_text(name, corner, groups, index))
+        path.write_text(library_text(name, corner, groups, index, flop_templates() if flops else ()))
         written.append(path)
         log.info("wrote %s", path)
-    log.info("%d decks in %.0f s", len(outcomes), time.monotonic() - began)
+    log.info("%d decks and %d searches in %.0f s", len(outcomes), len(constraints), time.monotonic() - began)
     return written
 
 
@@ -130,12 +226,15 @@ def main(argv=None):
     parser.add_argument("--add-load", type=float, action="append", default=[], metavar="PF",
                         help="a load added to the table index")
     parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: every core allowed)")
+    parser.add_argument("--warm", type=Path, help="folder of committed Liberty files, whose constraint values "
+                                                  "start the flop searches")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
     logging.basicConfig(level=logging.INFO, format="%(levelname)s %(message)s")
 
     try:
         corners = read_corners(args.limits, args.corner)
+        flops = []
         if args.kit:
             areas = read_areas(args.lef or kit_lef(CharzError))
             cells = [kit_cell(name, args.netlists, areas) for name in args.cells]
@@ -143,10 +242,13 @@ def main(argv=None):
             if not args.lef:
                 raise CharzError("--lef is needed for library cells")
             areas = read_areas(args.lef)
-            cells = [library_cell(name, args.cells_dir, args.netlists, areas) for name in args.cells]
+            flops = [library_flop(name, args.cells_dir, args.netlists, areas) for name in args.cells
+                     if is_flop(name, args.cells_dir)]
+            cells = [library_cell(name, args.cells_dir, args.netlists, areas) for name in args.cells
+                     if not is_flop(name, args.cells_dir)]
         index = INDEX.adding(args.add_transition, args.add_load)
         characterise(cells, corners, args.library, args.out, args.runs, args.jobs, ngspice=args.ngspice,
-                     index=index)
+                     index=index, flops=flops, warm=args.warm)
     except CharzError as error:
         log.error("%s", error)
         return 1

@@ -41,7 +41,7 @@ def settle(load):
     return SETTLE + SETTLE_PER * load
 
 
-def _header(title, cell, corner):
+def _header(title, cell, corner, extra=()):
     ports = " ".join(net(port) for port in cell.ports)
     return [
         f"* {title}",
@@ -53,6 +53,7 @@ def _header(title, cell, corner):
         "* device under test",
         f'.include "{cell.netlist.resolve()}"',
         f"xcell {ports} {cell.name}",
+        *extra,
         "",
         "* sources",
         f"vvdd vdd 0 {corner.vdd:g}",
@@ -122,6 +123,30 @@ def _edge(side, number, state, pin, output, input_edge, output_edge, vdd, step):
     ]
 
 
+def sweep_vectors(index):
+    """Index vectors of a table sweep, and the window stretch it starts from."""
+    return ["compose transitions values " + " ".join(f"{value:g}e-9" for value in index.transitions),
+            "compose loads values " + " ".join(f"{value:g}e-12" for value in index.loads),
+            "compose settles values " + " ".join(f"{settle(value):.6g}" for value in index.loads),
+            "let stretch = 1"]
+
+
+def sweep_points(side, index, edges):
+    """Loops over every transition and load, each point marked and running the given edges."""
+    return ["let row = 0",
+            f"while row < {len(index.transitions)}",
+            "  let col = 0",
+            f"  while col < {len(index.loads)}",
+            f"    let ramp = transitions[row] / {SLEW_SHARE}",
+            "    let load = loads[col]",
+            f'    echo "charz point {side} $&row $&col"',
+            *edges,
+            "    let col = col + 1",
+            "  end",
+            "  let row = row + 1",
+            "end"]
+
+
 def arc_deck(folder, cell, corner, arc, step=STEP, index=INDEX):
     """One deck sweeping every side state, input transition and load of an arc.
 
@@ -140,30 +165,15 @@ def arc_deck(folder, cell, corner, arc, step=STEP, index=INDEX):
     lines += [f"v{name.lower()} {name.lower()} 0 0" for name in cell.inputs if name != arc.pin]
     lines += [f"cload {output} 0 {{load}}", ""]
 
-    lines += ["* analysis", ".control", "set num_threads=1",
-              "compose transitions values " + " ".join(f"{value:g}e-9" for value in index.transitions),
-              "compose loads values " + " ".join(f"{value:g}e-12" for value in index.loads),
-              "compose settles values " + " ".join(f"{settle(value):.6g}" for value in index.loads),
-              "let stretch = 1"]
+    lines += ["* analysis", ".control", "set num_threads=1", *sweep_vectors(index)]
 
     for side, (state, edge) in enumerate(zip(arc.states, arc.edges)):
         back = "fall" if edge == "rise" else "rise"
 
         # reset reloads the circuit and drops every alter, so the side state is set after it
         lines += [f"* side state {side}: " + " ".join(f"{name}={level}" for name, level in state),
-                  "let row = 0",
-                  f"while row < {len(index.transitions)}",
-                  "  let col = 0",
-                  f"  while col < {len(index.loads)}",
-                  f"    let ramp = transitions[row] / {SLEW_SHARE}",
-                  "    let load = loads[col]",
-                  f'    echo "charz point {side} $&row $&col"',
-                  *_edge(side, 1, state, pin, output, "rise", edge, vdd, step),
-                  *_edge(side, 2, state, pin, output, "fall", back, vdd, step),
-                  "    let col = col + 1",
-                  "  end",
-                  "  let row = row + 1",
-                  "end"]
+                  *sweep_points(side, index, _edge(side, 1, state, pin, output, "rise", edge, vdd, step)
+                                + _edge(side, 2, state, pin, output, "fall", back, vdd, step))]
     lines += ["quit", ".endc", ".end"]
 
     path = Path(folder) / "arc.sp"
@@ -176,13 +186,13 @@ def arc_deck(folder, cell, corner, arc, step=STEP, index=INDEX):
 # Input capacitance
 # -----------------------------------------------------------------------------
 
-def pins_deck(folder, cell, corner, step=STEP):
+def pins_deck(folder, cell, corner, step=STEP, extra=()):
     """Every input ramped up and down at every state of the other inputs, outputs unloaded."""
     vdd = corner.vdd
     ramp = PIN_TRANSITION * 1e-9 / SLEW_SHARE
     t1 = START + ramp + PIN_SETTLE
     tstop = t1 + ramp + PIN_SETTLE
-    lines = _header(f"{cell.name} input capacitance, {corner.name}", cell, corner)
+    lines = _header(f"{cell.name} input capacitance, {corner.name}", cell, corner, extra)
     lines += [f"v{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in cell.inputs]
     lines += ["", "* analysis", ".control", "set num_threads=1"]
 

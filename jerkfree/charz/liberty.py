@@ -152,8 +152,8 @@ def cell_group(cell, arcs, capacitances, leakage, index=INDEX):
     return lines
 
 
-def library_text(library, corner, groups, index=INDEX):
-    lines = header(library, corner, index)
+def library_text(library, corner, groups, index=INDEX, templates=()):
+    lines = header(library, corner, index) + list(templates)
     for group in groups:
         lines += group
     lines.append("}")

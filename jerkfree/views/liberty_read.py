@@ -2,6 +2,7 @@
 # liberty_read.py    Groups and attributes of a Liberty file
 # -----------------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,6 +15,7 @@ TOKEN = re.compile(r"""
   | (?P<word>     (?: [^\s(){}:;,"\\/] | /(?!\*) )+ )
 """, re.VERBOSE | re.DOTALL)
 CONTINUATION = re.compile(r"\\[ \t\r]*\n")
+VARIABLE     = re.compile(r"variable_\d+")
 
 
 class LibertyError(Exception):
@@ -41,6 +43,14 @@ class Group:
 
     def children(self, kind):
         return [group for group in self.groups if group.kind == kind]
+
+
+@dataclass
+class Table:
+    variables: tuple                                # template variables, variable_1 first
+    indices: tuple                                  # numbers of each index, index_1 first
+    rows: tuple                                     # rows over index_1 of values over index_2; one row if 1-D
+    line: int
 
 
 # -----------------------------------------------------------------------------
@@ -145,3 +155,86 @@ def read(path, error=LibertyError):
         fail(line, f"{word!r} follows the top group {group.kind} ({', '.join(group.args)}), "
                    f"which closes at line {group.end}")
     return top.groups[0]
+
+
+# -----------------------------------------------------------------------------
+# Attributes and tables
+# -----------------------------------------------------------------------------
+# fail(item, reason) raises, and item is the attribute or group at fault.
+
+def simple_attributes(group, names, where, fail):
+    """{name: Attribute} of a group that may hold only the given simple attributes, each once."""
+    for child in group.groups:
+        fail(child, f"{where} holds a {child.kind} group, which is not read")
+    found = {}
+    for attribute in group.attributes:
+        if attribute.name not in names:
+            fail(attribute, f"{where} has {attribute.name}, which is not read")
+        if not isinstance(attribute.value, str):
+            fail(attribute, f"{where} {attribute.name} must be a simple attribute ({attribute.name} : value ;)")
+        if attribute.name in found:
+            fail(attribute, f"{where} repeats {attribute.name}, first at line {found[attribute.name].line}")
+        found[attribute.name] = attribute
+    return found
+
+
+def numbers(attribute, fail):
+    """Rows of numbers of a complex attribute whose values are quoted lists."""
+    if isinstance(attribute.value, str):
+        fail(attribute, f"{attribute.name} must be a complex attribute")
+    rows = []
+    for text in attribute.value:
+        row = []
+        for word in text.split(","):
+            try:
+                value = float(word)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                fail(attribute, f"{word.strip()!r} is not a number")
+            row.append(value)
+        rows.append(row)
+    return rows
+
+
+def table(group, templates, where, fail):
+    """A 1-D or 2-D table group, read against its lu_table_template."""
+    if len(group.args) != 1 or group.args[0] not in templates:
+        fail(group, f"{where} names no lu_table_template of the library")
+    template = templates[group.args[0]]
+    name = template.args[0]
+
+    declared = sorted(item.name for item in template.attributes if VARIABLE.fullmatch(item.name))
+    if declared not in (["variable_1"], ["variable_1", "variable_2"]):
+        fail(template, f"template {name} of {where} declares {', '.join(declared) or 'no variable'}, "
+                       f"expected variable_1 and at most variable_2")
+    variables = []
+    for number in range(1, len(declared) + 1):
+        variable = template.attribute(f"variable_{number}")
+        if not isinstance(variable.value, str):
+            fail(variable, f"template {name} variable_{number} must be a simple attribute")
+        variables.append(variable.value.strip())
+
+    indices = []
+    for number in range(1, len(variables) + 1):
+        index = group.attribute(f"index_{number}") or template.attribute(f"index_{number}")
+        if index is None:
+            fail(group, f"{where} has no index_{number}")
+        values = numbers(index, fail)
+        if len(values) != 1:
+            fail(index, f"{where} index_{number} must be one quoted list")
+        if any(later <= earlier for earlier, later in zip(values[0], values[0][1:])):
+            fail(index, f"{where} index_{number} does not rise from entry to entry")
+        indices.append(tuple(values[0]))
+
+    values = group.attribute("values")
+    if values is None:
+        fail(group, f"{where} has no values")
+    rows = numbers(values, fail)
+    shape = (len(indices[0]), len(indices[1])) if len(indices) == 2 else (1, len(indices[0]))
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        found = " ".join(str(len(row)) for row in rows)
+        wanted = (f"{shape[0]} rows of {shape[1]} to match index_1 and index_2" if len(indices) == 2
+                  else f"1 row of {shape[1]} to match index_1")
+        fail(values, f"{where} has rows of {found} values, expected {wanted}")
+    return Table(tuple(variables), tuple(indices), tuple(map(tuple, rows)), group.line)

@@ -1,0 +1,135 @@
+# -----------------------------------------------------------------------------
+# constraints.py    Constraint tables of a flop by probe searches
+# -----------------------------------------------------------------------------
+
+import logging
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..views.liberty_read import LibertyError, read
+from .corners import CharzError
+from .probes import Prober
+from .search import SearchError, extrapolate, search
+
+log = logging.getLogger("jerkfree.charz")
+
+# constrained and related pin transitions (ns), a subset of the kit's constraint index
+CONSTRAINT_INDEX = (0.0186, 0.51636, 2.5074)
+
+
+@dataclass
+class ConstraintTable:
+    table: object
+    index: tuple
+    values: list                        # [row][col] ns; one row for a pulse width
+    probes: int = 0
+    warm: int = 0                       # points confirmed by their two warm-start probes
+    seconds: float = 0.0
+    references: dict = field(default_factory=dict)
+
+
+def points(table, index=CONSTRAINT_INDEX):
+    if table.pulse:
+        return [(0, col) for col in range(len(index))]
+    return [(row, col) for row in range(len(index)) for col in range(len(index))]
+
+
+# -----------------------------------------------------------------------------
+# Committed values
+# -----------------------------------------------------------------------------
+
+def _numbers(attribute, source):
+    text = attribute.value if isinstance(attribute.value, tuple) else (attribute.value,)
+    try:
+        return [[float(item) for item in part.replace("\\", "").split(",")] for part in text]
+    except ValueError:
+        raise CharzError(f"{source} line {attribute.line}: '{attribute.value}' is not a list of numbers") from None
+
+
+def committed(path, cell, index=CONSTRAINT_INDEX):
+    """{(pin, related, timing_type, edge): [[ns]]} of a cell in a committed Liberty file.
+
+    No file, or no such cell in it, gives no values, so every search runs in full. A table on
+    another index is left out for the same reason.
+    """
+    path = Path(path) if path else None
+    if path is None or not path.is_file():
+        return {}
+    try:
+        library = read(path, CharzError)
+    except LibertyError as error:
+        raise CharzError(str(error)) from None
+    groups = [group for group in library.children("cell") if group.args and group.args[0] == cell]
+    if not groups:
+        return {}
+
+    found = {}
+    for pin in groups[0].children("pin"):
+        for timing in pin.children("timing"):
+            related = timing.attribute("related_pin")
+            kind = timing.attribute("timing_type")
+            if related is None or kind is None:
+                continue
+            for edge in ("rise", "fall"):
+                tables = timing.children(f"{edge}_constraint")
+                if not tables:
+                    continue
+                table = tables[0]
+                axes = [table.attribute(name) for name in ("index_1", "index_2")]
+                values = table.attribute("values")
+                if values is None or axes[0] is None:
+                    raise CharzError(f"{path} line {table.line}: constraint table without index_1 or values")
+                axis_values = [_numbers(axis, path)[0] for axis in axes if axis is not None]
+                if any(tuple(axis) != tuple(index) for axis in axis_values):
+                    log.info("%s line %d: another index, so no warm start", path, table.line)
+                    continue
+                rows = _numbers(values, path)
+                sizes = [len(axis) for axis in axis_values]
+                shape = tuple(sizes) if len(sizes) == 2 else (1, sizes[0])
+                if (len(rows), *{len(row) for row in rows}) != shape:
+                    raise CharzError(f"{path} line {values.line}: values are not {shape[0]} x {shape[1]}")
+                key = (pin.args[0], related.value.strip('"'), kind.value.strip('"'), edge)
+                found[key] = rows
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Searches
+# -----------------------------------------------------------------------------
+
+def characterise_table(flop, corner, table, folder, warm=None, ngspice="ngspice", index=CONSTRAINT_INDEX):
+    """Every point of one constraint table, each from its committed value where there is one."""
+    began = time.monotonic()
+    prober = Prober(flop, corner, table, folder, ngspice)
+    references = {related: prober.reference(related) for related in index}
+    grid = points(table, index)
+    axes = ((0.0,), index) if table.pulse else (index, index)
+    solved = {}
+    result = ConstraintTable(table, index, [], references=references)
+
+    for row, col in grid:
+        constrained = index[col] if table.pulse else index[row]
+        related = index[col]
+        reference = references[related]
+        guess = extrapolate(solved, (row, col), axes)
+        start = warm[row][col] if warm is not None else None
+
+        def probe(value):
+            return prober.probe(value, constrained, related, reference)
+
+        try:
+            found = search(probe, guess=guess, committed=start, zero_fails=table.pulse)
+        except SearchError as error:
+            raise CharzError(f"{flop.name} {table.name} at {constrained:g} and {related:g} ns, {corner.name}: "
+                             f"{error}; probes in {prober.folder}") from None
+        solved[(row, col)] = found.value
+        result.probes += found.probes
+        result.warm += found.warm
+
+    rows = sorted({row for row, _ in grid})
+    result.values = [[solved[(row, col)] for col in range(len(index))] for row in rows]
+    result.seconds = time.monotonic() - began
+    log.info("%s %s %s: %d probes, %d of %d points warm, %.0f s", corner.name, flop.name, table.name,
+             result.probes + len(references), result.warm, len(grid), result.seconds)
+    return result

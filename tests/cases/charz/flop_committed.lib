@@ -1,0 +1,80 @@
+/* ------------------------------------------------------------------------
+   flop_committed.lib    Constraint tables of a flop, values made up
+   ------------------------------------------------------------------------ */
+
+library (flop_committed) {
+  time_unit : "1ns";
+  lu_table_template (CONSTRAINT_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+    index_2 ("0.0186, 0.51636, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_3x1) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+  }
+  cell (je_dfrtmr_1) {
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_3x1) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.14, 0.55, 2.8");
+        }
+        fall_constraint (mpw_CONSTRAINT_3x1) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.15, 0.6, 2.9");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.11, 0.08, 0.05", \
+            "0.1, 0.15, 0.2", \
+            "0.4, 0.35, 0.3" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "-0.0027, 0.01, 0.05", \
+            "-0.05, -0.01, 0.02", \
+            "-0.2, -0.15, -0.1" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.07, -0.05, 0.01", \
+            "-0.1, -0.08, -0.02", \
+            "-0.3, -0.25, -0.2" \
+          );
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,222 @@
+# -----------------------------------------------------------------------------
+# test_flop_probes.py    Probe waveforms, pass rules and committed values
+# -----------------------------------------------------------------------------
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from jerkfree.charz.constraints import CONSTRAINT_INDEX, committed
+from jerkfree.charz.corners import CharzError
+from jerkfree.charz.flop import make_flop
+from jerkfree.charz.probes import LEVEL, PUSH_OUT, Table, judge, pulse_points, ramp, scenario, tables
+
+CASES = Path(__file__).parent / "cases" / "charz"
+VDD = 1.2
+NAMES = ["q", "q1", "q2", "q3"]
+
+
+def recipe(**changes):
+    fields = dict(FLOP={"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+                  HOLDING_ONE={"m{k}": 0, "m{k}n": 1, "q{k}": 1, "q{k}n": 0}, READ="q{k}",
+                  STORAGE={"master": ("m{k}", "m{k}n"), "slave": ("q{k}", "q{k}n")}, COPIES=(1, 2, 3))
+    fields.update(changes)
+    return SimpleNamespace(**fields)
+
+
+@pytest.fixture
+def flop(tmp_path):
+    netlist = tmp_path / "je_dfrtmr_1.spice"
+    netlist.write_text(".subckt je_dfrtmr_1 CLK D RESET_B Q VDD VSS\n.ends\n")
+    return make_flop("je_dfrtmr_1", recipe(), netlist, {"je_dfrtmr_1": 100.0})
+
+
+def crossing(points, level):
+    """Time of the first crossing of level (V) along PWL points."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) <= 0 and v0 != v1:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"no crossing of {level} V")
+
+
+# -----------------------------------------------------------------------------
+# Flop description
+# -----------------------------------------------------------------------------
+
+def test_flop_from_layout_source(flop):
+    assert flop.inputs == ("CLK", "D", "RESET_B")
+    assert flop.output == "Q"
+    assert flop.copies == ("q1", "q2", "q3")
+    assert "v(xcell.m1)" not in flop.initial(1, VDD, clock_high=False)
+    assert "v(xcell.m1)=0" in flop.initial(1, VDD, clock_high=True)
+    assert "v(xcell.q3n)=1.2" in flop.initial(0, VDD, clock_high=False)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"FLOP": {"clocked_on": "CLK", "next_state": "D"}}, "FLOP needs"),
+    ({"FLOP": {"clocked_on": "CLK", "next_state": "D", "clear": "RESET_B"}}, "not of the form !PIN"),
+    ({"READ": "q{k}n"}, "not a storage node at Q's polarity"),
+    ({"HOLDING_ONE": {"m{k}": 0, "m{k}n": 2, "q{k}": 1, "q{k}n": 0}}, "level 2"),
+    ({"HOLDING_ONE": {"q{k}": 1, "q{k}n": 0}}, "have no level"),
+])
+def test_garbled_flop_description_fails(tmp_path, changes, message):
+    netlist = tmp_path / "je_dfrtmr_1.spice"
+    netlist.write_text(".subckt je_dfrtmr_1 CLK D RESET_B Q VDD VSS\n.ends\n")
+    with pytest.raises(CharzError, match=message):
+        make_flop("je_dfrtmr_1", recipe(**changes), netlist, {"je_dfrtmr_1": 100.0})
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharzError, match="does not exist"):
+        make_flop("je_dfrtmr_1", recipe(), tmp_path / "none.spice", {"je_dfrtmr_1": 100.0})
+
+
+# -----------------------------------------------------------------------------
+# Waveforms
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, edge, sign", [("setup_rising", "rise", -1), ("setup_rising", "fall", -1),
+                                              ("hold_rising", "rise", 1), ("hold_rising", "fall", 1)])
+@pytest.mark.parametrize("value", [0.25, -0.1, 0.0])
+@pytest.mark.parametrize("constrained, related", [(0.0186, 2.5074), (2.5074, 0.0186)])
+def test_data_edge_sits_the_value_from_the_clock(flop, kind, edge, sign, value, constrained, related):
+    sample = scenario(flop, Table("D", "CLK", kind, edge), value, constrained, related, VDD)
+    clock = crossing(sample.waves["CLK"][1], VDD / 2)
+    data = crossing(sample.waves["D"][1], VDD / 2)
+    assert data - clock == pytest.approx(sign * value, abs=1e-9)
+    assert min(time for pin in ("CLK", "D") for time, _ in sample.waves[pin][1]) >= 0.05 - 1e-9
+
+
+def test_setup_and_hold_expect_the_captured_level(flop):
+    expected = {("setup_rising", "rise"): (0, 1), ("setup_rising", "fall"): (1, 0),
+                ("hold_rising", "rise"): (1, 0), ("hold_rising", "fall"): (0, 1)}
+    for (kind, edge), (start, expect) in expected.items():
+        sample = scenario(flop, Table("D", "CLK", kind, edge), 0.1, 0.0186, 0.0186, VDD)
+        assert (sample.start, sample.expect, sample.judge) == (start, expect, "push-out")
+
+
+def test_removal_watches_q_stay_low_with_d_high(flop):
+    sample = scenario(flop, Table("RESET_B", "CLK", "removal_rising", "rise"), 0.05, 0.0186, 0.0186, VDD)
+    assert sample.judge == "stays-low"
+    assert sample.waves["D"][0] == 1 and sample.waves["RESET_B"][0] == 0
+    assert (sample.start, sample.expect) == (0, 0)
+
+
+@pytest.mark.parametrize("width, length", [(0.3, 0.031), (0.02, 0.031), (4.0, 4.179), (4.2, 4.179)])
+def test_pulse_keeps_its_half_swing_width(width, length):
+    points = pulse_points(0, 1.0, width, length, VDD)
+    rise = crossing(points, VDD / 2)
+    fall = crossing([(time, VDD - volts) for time, volts in points[1:]] if len(points) == 3
+                    else points[2:], VDD / 2)
+    assert rise == pytest.approx(1.0)
+    if len(points) == 3:
+        assert fall == pytest.approx(1.0 + width)
+        assert max(volts for _, volts in points) < VDD
+    else:
+        assert crossing(points[2:], VDD / 2) == pytest.approx(1.0 + width)
+
+
+def test_ramp_is_the_transition_over_the_slew_share():
+    assert ramp(0.6) == pytest.approx(1.0)
+
+
+# -----------------------------------------------------------------------------
+# Pass rules
+# -----------------------------------------------------------------------------
+
+def values(start=0.0, end=VDD, high=VDD, **changes):
+    found = {f"{kind}_{name}": level for kind, level in (("start", start), ("end", end), ("high", high))
+             for name in NAMES}
+    found.update(changes)
+    return found
+
+
+def setup_scenario(flop):
+    return scenario(flop, Table("D", "CLK", "setup_rising", "rise"), 0.2, 0.0186, 0.0186, VDD)
+
+
+def test_push_out_just_inside_passes_and_just_past_fails(flop):
+    sample = setup_scenario(flop)
+    inside = judge(sample, values(), (PUSH_OUT - 1e-6) * 0.3e-9, 0.3, VDD, NAMES, "case")
+    past = judge(sample, values(), (PUSH_OUT + 1e-6) * 0.3e-9, 0.3, VDD, NAMES, "case")
+    assert inside.passed and not past.passed and past.metric > 0
+
+
+def test_missing_delay_is_a_fail(flop):
+    result = judge(setup_scenario(flop), values(end=0.0), None, 0.3, VDD, NAMES, "case")
+    assert not result.passed and result.metric is None
+
+
+@pytest.mark.parametrize("stale", ["q1", "q3"])
+def test_q_switched_but_one_copy_did_not_is_a_fail(flop, stale):
+    result = judge(setup_scenario(flop), values(**{f"end_{stale}": 0.0}), 0.31e-9, 0.3, VDD, NAMES, "case")
+    assert not result.passed
+
+
+def test_copy_just_inside_its_level_passes_and_just_outside_fails(flop):
+    sample = setup_scenario(flop)
+    inside = judge(sample, values(end_q2=VDD * (1 - LEVEL) + 1e-6), 0.31e-9, 0.3, VDD, NAMES, "case")
+    outside = judge(sample, values(end_q2=VDD * (1 - LEVEL) - 1e-6), 0.31e-9, 0.3, VDD, NAMES, "case")
+    assert inside.passed and not outside.passed
+
+
+def test_wrong_start_state_is_an_error(flop):
+    with pytest.raises(CharzError, match="starts at"):
+        judge(setup_scenario(flop), values(start_q3=VDD), 0.31e-9, 0.3, VDD, NAMES, "case")
+
+
+def test_q_before_its_trigger_is_an_error(flop):
+    with pytest.raises(CharzError, match="before its trigger"):
+        judge(setup_scenario(flop), values(), -1e-12, 0.3, VDD, NAMES, "case")
+
+
+@pytest.mark.parametrize("node", ["q", "q2"])
+def test_removal_fails_once_any_node_reaches_a_tenth_of_vdd(flop, node):
+    sample = scenario(flop, Table("RESET_B", "CLK", "removal_rising", "rise"), 0.05, 0.0186, 0.0186, VDD)
+    low = values(end=0.0, high=0.01)
+    below = judge(sample, {**low, f"high_{node}": LEVEL * VDD - 1e-6}, None, 0.3, VDD, NAMES, "case")
+    above = judge(sample, {**low, f"high_{node}": LEVEL * VDD + 1e-6}, None, 0.3, VDD, NAMES, "case")
+    assert below.passed and not above.passed
+
+
+def test_every_flop_table_is_planned(flop):
+    names = [table.name for table in tables(flop)]
+    assert names == ["D_setup_rising_rise", "D_setup_rising_fall", "D_hold_rising_rise", "D_hold_rising_fall",
+                     "RESET_B_recovery_rising_rise", "RESET_B_removal_rising_rise", "CLK_min_pulse_width_rise",
+                     "CLK_min_pulse_width_fall", "RESET_B_min_pulse_width_fall"]
+
+
+# -----------------------------------------------------------------------------
+# Committed values
+# -----------------------------------------------------------------------------
+
+def test_committed_values_are_read(tmp_path):
+    found = committed(CASES / "flop_committed.lib", "je_dfrtmr_1")
+    assert found[("D", "CLK", "setup_rising", "rise")][1][2] == pytest.approx(0.2)
+    assert found[("D", "CLK", "hold_rising", "fall")][0][0] == pytest.approx(-0.0027)
+    assert found[("CLK", "CLK", "min_pulse_width", "fall")] == [[0.15, 0.6, 2.9]]
+    assert ("RESET_B", "CLK", "removal_rising", "rise") not in found
+
+
+def test_no_committed_file_or_cell_gives_no_values(tmp_path):
+    assert committed(tmp_path / "none.lib", "je_dfrtmr_1") == {}
+    assert committed(CASES / "flop_committed.lib", "je_other_1") == {}
+
+
+def test_garbled_committed_file_fails(tmp_path):
+    broken = tmp_path / "broken.lib"
+    broken.write_text((CASES / "flop_committed.lib").read_text().replace('"0.1, 0.15, 0.2"', '"0.1, x, 0.2"'))
+    with pytest.raises(CharzError, match="not a list of numbers"):
+        committed(broken, "je_dfrtmr_1")
+
+
+def test_committed_table_of_the_wrong_shape_fails(tmp_path):
+    broken = tmp_path / "short.lib"
+    broken.write_text((CASES / "flop_committed.lib").read_text().replace('"0.1, 0.15, 0.2"', '"0.1, 0.15"'))
+    with pytest.raises(CharzError, match="not 3 x 3"):
+        committed(broken, "je_dfrtmr_1")
+
+
+def test_constraint_index_is_the_kit_subset():
+    assert CONSTRAINT_INDEX == (0.0186, 0.51636, 2.5074)

@@ -56,8 +56,8 @@ Magic, Netgen, ngspice), OpenSTA (`sta`) and Icarus Verilog are needed. On a fre
     make test
 
 `make` creates a project `.venv` with the package and pytest, then builds every view of every cell
-under `build/`: GDS in `build/gds`, LEF in `build/lef/jerkfree.lef`, Liberty of the combinational
-cells at both corners in `build/lib`, and Verilog models in `build/verilog/jerkfree.v`. `make test`
+under `build/`: GDS in `build/gds`, LEF in `build/lef/jerkfree.lef`, Liberty of every cell at both
+corners in `build/lib`, and Verilog models in `build/verilog/jerkfree.v`. `make test`
 characterises the kit cells of the composites with the same code (`make kitref`), runs the unit tests
 and then `signoff run` on `signoff/jerkfree.toml` and `signoff/kitref.toml`. `make compare` prints each
 combinational cell beside the same function built from kit cells (area, delay and energy, with ratios). `make truth` extracts every cell with `signoff extract`
@@ -69,9 +69,11 @@ characterisation and never by CI, and signoff's `rebuilt` check compares each pa
 
 The characteriser (`jerkfree.charz`) simulates the extracted netlists in ngspice, one deck for each
 cell, corner and arc on a pool of every core, and writes the Liberty files only when every deck
-succeeded. Its method, the kit reference, the cross-checks and the comparison with the kit composites
-are in jerkfree characterisation and models. Every Liberty cell is `dont_use`, so that a flow instantiates the
-cells only by name. The Liberty and Verilog of je_dfrtmr_1 come with its sequential characterisation.
+succeeded. The setup, hold, recovery, removal and pulse-width tables of je_dfrtmr_1 come from probe
+searches that read Q and the slave node of every copy, and each search starts from the value in the
+committed `lib/`, which two probes confirm. Its method, the kit reference, the cross-checks and the
+comparison with the kit composites are in jerkfree characterisation and models. Every Liberty cell is
+`dont_use`, so that a flow instantiates the cells only by name.
 
 ## 3. Network generator
 
