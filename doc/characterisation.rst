@@ -197,10 +197,16 @@ in the delay tables. The probes of each table are listed below.
 
 Setup, hold, recovery and pulse-width probes pass when Q's delay from its trigger edge is at most
 1.1 times its reference and Q and the three slave nodes are within 10 % of VDD of the expected
-rail at the end of the window. The window ends three reference delays, and at least 0.5 ns, after
-the last input edge. The reference is the same run with D 2 ns ahead of the clock, or with a pulse
-2 ns plus two ramps wide, at the same clock transition. A removal probe passes when Q and the three
-slave nodes stay below 10 % of VDD from the start of the clock edge to the end of the window.
+rail at the end of the window. The window ends two reference delays, and at least 0.5 ns, after the
+last input edge. The reference is the same run with D 1 ns ahead of the clock, or with a pulse 1 ns
+plus two ramps wide, at the same clock transition, in a window of 1.5 ns. A removal probe passes
+when Q and the three slave nodes stay below 10 % of VDD from the start of the clock edge to the end
+of the window.
+
+The references of a table share one deck, and so do the two warm-start probes of all its points.
+Every other probe has a deck of its own. Each run in a shared deck resets the circuit and starts from
+its own operating point. In a warm run of all 126 searches with shared decks every point was
+confirmed, as it had been with a deck for each probe.
 
 A delay measure that fails, because Q never crossed half swing, makes the probe a fail. Every
 other measure must be printed, and a missing one, an ngspice error or a Q that crosses before its
@@ -539,6 +545,63 @@ run a unit-test run of one to two cores shared the machine.
 
 The whole characterisation took 3.2 min on 8 workers and 9.3 min on 2 workers. The kit reference
 adds 42 decks, which took 36 s on 8 workers in ``make kitref``.
+
+The core-minutes of je_dfrtmr_1 below are the sums of ``times.csv`` of two runs on 2026-12-20 on the
+code of commit abcc24a. The warm run is the ``make liberty`` step of ``make test`` that ended at
+20:01 UTC, which started every search from the committed Liberty, and the cold run is
+``jerkfree.charz`` on the flop alone with no committed values started at 20:11 UTC, on four workers
+beside that ``make test``. A grid point of the six 3 x 3 tables and of the three pulse-width tables
+is one search, 63 a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - part
+     - typ, warm
+     - slow, warm
+     - typ, cold
+     - slow, cold
+   * - constraint searches
+     - 6.48
+     - 6.46
+     - 34.40
+     - 35.37
+   * - probes, with 3 references a table
+     - 153
+     - 153
+     - 724
+     - 750
+   * - delay and energy decks
+     - 4.21
+     - 5.50
+     - 3.09
+     - 4.39
+   * - passive energy decks
+     - 1.83
+     - 2.04
+     - 1.70
+     - 1.66
+   * - leakage and pin capacitance
+     - 0.11
+     - 0.11
+     - 0.10
+     - 0.08
+
+In the warm run every one of the 126 searches was confirmed by its two probes, and the Liberty
+written was the committed one. A probe took about 2.5 s warm and 2.9 s cold at the 5 ps step. The
+cold run ended within one resolution step of the committed values but not on them (for example a
+CLK high pulse of 147.36 ps against 147.42 ps), because its brackets took other paths. The
+architecture (section 8) priced je_dfrtmr_1 at 7 core-minutes a corner cold, and the measured
+figure is about 40.
+
+Both runs above used a window of three reference delays and references with D 2 ns ahead in a
+4 ns window, one deck for each probe. While the first 2-core CI run was going, the windows were
+cut to those of section 3.1 and the shared decks were added. The ``make liberty`` run of 2026-12-20
+that ended at 20:58 UTC, on six cores beside that CI run, then took 4.48 core-minutes of searches at
+typ and 5.13 at slow, where the shorter window failed the warm probes of three points and each was
+searched again. Each of the three ended at most 0.9 ps above its old value, and the Liberty was
+recommitted.
 
 
 9. Limits of the method

@@ -10,7 +10,7 @@ from pathlib import Path
 from ..views.liberty_read import LibertyError, read
 from .corners import CharzError
 from .probes import Prober
-from .search import SearchError, extrapolate, search
+from .search import HIGHEST, LOWEST, SearchError, extrapolate, resolution, search
 
 log = logging.getLogger("jerkfree.charz")
 
@@ -102,20 +102,36 @@ def characterise_table(flop, corner, table, folder, warm=None, ngspice="ngspice"
     """Every point of one constraint table, each from its committed value where there is one."""
     began = time.monotonic()
     prober = Prober(flop, corner, table, folder, ngspice)
-    references = {related: prober.reference(related) for related in index}
+    references = prober.references(index)
     grid = points(table, index)
     axes = ((0.0,), index) if table.pulse else (index, index)
     solved = {}
     result = ConstraintTable(table, index, [], references=references)
 
+    def transitions(row, col):
+        return (index[col] if table.pulse else index[row]), index[col]
+
+    # The two warm-start probes of every point share one deck and its model load.
+    known = {}
+    if warm is not None:
+        lowest = 0.0 if table.pulse else LOWEST
+        pairs = [(row, col, value) for row, col in grid
+                 for value in (warm[row][col], warm[row][col] - resolution(warm[row][col]))
+                 if lowest < value <= HIGHEST]
+        if pairs:
+            outcomes = prober.probes([(value, *transitions(row, col), references[transitions(row, col)[1]])
+                                      for row, col, value in pairs])
+            known = dict(zip(pairs, outcomes))
+
     for row, col in grid:
-        constrained = index[col] if table.pulse else index[row]
-        related = index[col]
+        constrained, related = transitions(row, col)
         reference = references[related]
         guess = extrapolate(solved, (row, col), axes)
         start = warm[row][col] if warm is not None else None
 
         def probe(value):
+            if (row, col, value) in known:
+                return known[(row, col, value)]
             return prober.probe(value, constrained, related, reference)
 
         try:

@@ -18,10 +18,10 @@ STEP       = 5e-12      # s, largest time step of a probe; at 20 ps Q's delay ji
 PUSH_OUT   = 1.1        # clock-to-Q over its reference, the most a passing probe may take
 LEVEL      = 0.1        # of VDD, from the rail, for a node at a logic level
 CHECK      = 0.8        # of START, when the start state is read
-WINDOW     = 3.0        # reference delays after the last edge ends, for Q and the copies to settle
+WINDOW     = 2.0        # reference delays after the last edge ends, for Q and the copies to settle
 MIN_WINDOW = 0.5        # ns
-REFERENCE_MARGIN = 2.0  # ns, data edge ahead of the clock in a reference run
-REFERENCE_WINDOW = 4.0  # ns, after the last edge of a reference run
+REFERENCE_MARGIN = 1.0  # ns, data edge ahead of the clock in a reference run
+REFERENCE_WINDOW = 1.5  # ns, after the last edge of a reference run
 TIMEOUT    = 600        # s, per probe
 
 
@@ -146,49 +146,63 @@ def scenario(flop, table, value, constrained, related, vdd):
 # Deck
 # -----------------------------------------------------------------------------
 
-def _source(name, level, points, vdd):
-    """A held input as a DC source, an edge or pulse as PWL from time 0."""
-    if not points:
-        return f"v{name} {name} 0 {level * vdd:g}"
+def _pwl(level, points, vdd):
+    """PWL points from time 0, a held input as two points at one level."""
     text = [(0.0, level * vdd)] + [(time * 1e-9, volts) for time, volts in points]
-    return f"v{name} {name} 0 pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in text) + ")"
+    if not points:
+        text.append((1.0, level * vdd))
+    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in text)
 
 
-def probe_deck(path, flop, corner, scenario, window, title):
-    """One transient of a probe; window (ns) follows the end of the last input edge."""
+def probe_deck(path, flop, corner, runs, title):
+    """Probes of one table in one deck, each a transient from its own operating point.
+
+    runs: (scenario, window) pairs, the window (ns) following the end of the last input edge.
+    Every run starts from the same stored state, which the deck's .ic sets. Each run resets the
+    circuit before its sources are altered, so it starts as it would in a deck of its own.
+    """
     vdd = corner.vdd
-    # The run ends two steps past the last measure, on a whole number of steps, because ngspice can
-    # stall on a last step of a few femtoseconds.
-    steps = math.ceil((scenario.edge_end + window) / (STEP * 1e9))
-    stop = steps * STEP * 1e9
+    first = runs[0][0]
+    if any((sample.start, sample.clock_high) != (first.start, first.clock_high) for sample, _ in runs):
+        raise CharzError(f"{path}: probes of one deck must start from one state")
     crossing = vdd / 2
-    pin, edge = scenario.trigger
-    target = "rise" if scenario.expect else "fall"
     watched = (flop.output.lower(),) + tuple(f"xcell.{node}" for node in flop.copies)
     names = ["q"] + list(flop.copies)
     lines = [
-        *_header(title, flop, corner, (flop.initial(scenario.start, vdd, scenario.clock_high),)),
-        *[_source(name.lower(), level, points, vdd) for name, (level, points) in scenario.waves.items()],
+        *_header(title, flop, corner, (flop.initial(first.start, vdd, first.clock_high),)),
+        *[f"v{name.lower()} {name.lower()} 0 pwl({_pwl(first.waves[name][0], [], vdd)})"
+          for name in flop.inputs],
         f"cload {flop.output.lower()} 0 {LOAD}p",
         "",
         "* analysis",
         ".control",
         "set num_threads=1",
-        f"tran {STEP:g} {(steps + 2) * STEP:.6g}",
-        *[f"meas tran start_{name} find v({node}) at={CHECK * START:g}" for name, node in zip(names, watched)],
-        *[f"meas tran end_{name} find v({node}) at={stop:.6g}n" for name, node in zip(names, watched)],
-        *[f"meas tran high_{name} max v({node}) from={scenario.watch_from:.6g}n to={stop:.6g}n"
-          for name, node in zip(names, watched)],
-        f"meas tran delay trig v({pin.lower()}) val={crossing:g} {edge}=1 targ v({watched[0]}) val={crossing:g} "
-        f"{target}=1",
-        'echo "charz point 0"',
-        *[f'echo "charz value {kind}_{name} $&{kind}_{name}"' for kind in ("start", "end", "high")
-          for name in names],
-        'echo "charz value delay $&delay"',
-        "quit",
-        ".endc",
-        ".end",
     ]
+    for number, (sample, window) in enumerate(runs):
+        # The run ends two steps past the last measure, on a whole number of steps, because ngspice
+        # can stall on a last step of a few femtoseconds.
+        steps = math.ceil((sample.edge_end + window) / (STEP * 1e9))
+        stop = steps * STEP * 1e9
+        pin, edge = sample.trigger
+        target = "rise" if sample.expect else "fall"
+        lines += [
+            "reset",
+            *[f"alter v{name.lower()} pwl = [ {_pwl(level, points, vdd)} ]"
+              for name, (level, points) in sample.waves.items()],
+            f"tran {STEP:g} {(steps + 2) * STEP:.6g}",
+            *[f"meas tran start_{name} find v({node}) at={CHECK * START:g}" for name, node in zip(names, watched)],
+            *[f"meas tran end_{name} find v({node}) at={stop:.6g}n" for name, node in zip(names, watched)],
+            *[f"meas tran high_{name} max v({node}) from={sample.watch_from:.6g}n to={stop:.6g}n"
+              for name, node in zip(names, watched)],
+            f"meas tran delay trig v({pin.lower()}) val={crossing:g} {edge}=1 targ v({watched[0]}) "
+            f"val={crossing:g} {target}=1",
+            f'echo "charz point {number}"',
+            *[f'echo "charz value {kind}_{name} $&{kind}_{name}"' for kind in ("start", "end", "high")
+              for name in names],
+            'echo "charz value delay $&delay"',
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -199,29 +213,39 @@ def probe_deck(path, flop, corner, scenario, window, title):
 # Pass rules
 # -----------------------------------------------------------------------------
 
-def _values(text, source, names):
-    """Printed values of a probe; only the delay may be missing, which is a failed measure."""
+def _values(text, source, names, count):
+    """Printed values of each probe of a deck; only a delay may be missing, which is a failed measure."""
     required = [f"{kind}_{name}" for kind in ("start", "end", "high") for name in names]
-    lines = [line for line in text.splitlines() if not line.strip().startswith("charz value delay")]
-    points = parse_points("\n".join(lines), source)
-    values = points.get(("point", "0"))
-    if values is None:
-        raise CharzError(f"{source}: nothing printed")
-    missing = [name for name in required if name not in values]
-    if missing:
-        raise CharzError(f"{source}: measure {missing[0]} missing")
-    delay = None
+    delays, current = {}, None
+    kept = []
     for line in text.splitlines():
         parts = line.split()
+        if parts[:2] == ["charz", "point"]:
+            current = parts[2] if len(parts) == 3 else None
         if parts[:3] == ["charz", "value", "delay"]:
-            if len(parts) == 4:
-                delay = float(parts[3])
-                if not math.isfinite(delay):
-                    raise CharzError(f"{source}: delay is {parts[3]}")
-            break
-    else:
-        raise CharzError(f"{source}: delay never printed")
-    return values, delay
+            if current is None or current in delays:
+                raise CharzError(f"{source}: delay printed out of place")
+            delays[current] = float(parts[3]) if len(parts) == 4 else None
+            if delays[current] is not None and not math.isfinite(delays[current]):
+                raise CharzError(f"{source}: delay is {parts[3]}")
+            continue
+        kept.append(line)
+    points = parse_points("\n".join(kept), source)
+
+    found = []
+    for number in range(count):
+        values = points.get(("point", str(number)))
+        if values is None:
+            raise CharzError(f"{source}: nothing printed for probe {number}")
+        missing = [name for name in required if name not in values]
+        if missing:
+            raise CharzError(f"{source}: measure {missing[0]} missing for probe {number}")
+        if str(number) not in delays:
+            raise CharzError(f"{source}: delay never printed for probe {number}")
+        found.append((values, delays[str(number)]))
+    if len(points) != count:
+        raise CharzError(f"{source}: {len(points)} probes printed, {count} expected")
+    return found
 
 
 def judge(scenario, values, delay, reference, vdd, names, source):
@@ -264,33 +288,44 @@ class Prober:
         self.folder = Path(self.folder)
         self.count = itertools.count()
 
-    def run(self, scenario, window, title):
+    def runs(self, runs, title):
+        """(values, delay) of each (scenario, window), all in one deck."""
         path = self.folder / f"probe{next(self.count)}" / "probe.sp"
-        probe_deck(path, self.flop, self.corner, scenario, window, title)
+        probe_deck(path, self.flop, self.corner, runs, title)
         stdout, stderr = run_ngspice(path, self.ngspice, TIMEOUT, CharzError)
         reported = [line for line in failures(stdout, stderr) if "delay" not in line]
         if reported:
             raise CharzError(f"{path}: ngspice reported '{reported[0]}'")
-        names = ["q"] + list(self.flop.copies)
-        values, delay = _values(stdout, path, names)
-        return path, values, delay
+        return path, _values(stdout, path, ["q"] + list(self.flop.copies), len(runs))
 
-    def reference(self, related, constrained=None):
-        """Q's delay (ns) at a generous constraint, with the related (and constrained) transition."""
+    def run(self, scenario, window, title):
+        path, found = self.runs([(scenario, window)], title)
+        return (path, *found[0])
+
+    def references(self, relateds):
+        """{related transition: Q's delay (ns)} at a generous constraint, all in one deck."""
         table, vdd = self.table, self.corner.vdd
-        if table.pulse:
-            value = REFERENCE_MARGIN + 2 * ramp(related)
-            sample = scenario(self.flop, table, value, related, related, vdd)
-        else:
-            generous = Table(self.flop.data, self.flop.clock, "setup_rising", self.expected_edge())
-            sample = scenario(self.flop, generous, REFERENCE_MARGIN, 0.0186, related, vdd)
-        title = f"{self.flop.name} {table.name} reference, {related:g} ns, {self.corner.name}"
-        path, values, delay = self.run(sample, REFERENCE_WINDOW, title)
+        samples = []
+        for related in relateds:
+            if table.pulse:
+                samples.append(scenario(self.flop, table, REFERENCE_MARGIN + 2 * ramp(related), related, related,
+                                        vdd))
+            else:
+                generous = Table(self.flop.data, self.flop.clock, "setup_rising", self.expected_edge())
+                samples.append(scenario(self.flop, generous, REFERENCE_MARGIN, 0.0186, related, vdd))
+        title = f"{self.flop.name} {table.name} references, {self.corner.name}"
+        path, found = self.runs([(sample, REFERENCE_WINDOW) for sample in samples], title)
+        delays = {}
         names = ["q"] + list(self.flop.copies)
-        stale = [name for name in names if abs(values[f"end_{name}"] - sample.expect * vdd) > LEVEL * vdd]
-        if delay is None or delay <= 0 or stale:
-            raise CharzError(f"{path}: the reference run does not switch Q and every copy")
-        return delay * 1e9
+        for related, sample, (values, delay) in zip(relateds, samples, found):
+            stale = [name for name in names if abs(values[f"end_{name}"] - sample.expect * vdd) > LEVEL * vdd]
+            if delay is None or delay <= 0 or stale:
+                raise CharzError(f"{path}: the reference run at {related:g} ns does not switch Q and every copy")
+            delays[related] = delay * 1e9
+        return delays
+
+    def reference(self, related):
+        return self.references([related])[related]
 
     def expected_edge(self):
         """Edge of D whose capture gives Q the edge this table's probes measure."""
@@ -301,11 +336,23 @@ class Prober:
             return table.edge
         return "rise"
 
-    def probe(self, value, constrained, related, reference):
+    def probes(self, points):
+        """Probe of each (value, constrained, related, reference), all in one deck."""
         table, vdd = self.table, self.corner.vdd
-        sample = scenario(self.flop, table, value, constrained, related, vdd)
-        window = max(WINDOW * (reference or 0), MIN_WINDOW)
-        title = f"{self.flop.name} {table.name} at {value * 1e3:.4f} ps, {constrained:g} and {related:g} ns, " \
-                f"{self.corner.name}"
-        path, values, delay = self.run(sample, window, title)
-        return judge(sample, values, delay, reference, vdd, ["q"] + list(self.flop.copies), path)
+        samples = [scenario(self.flop, table, value, constrained, related, vdd)
+                   for value, constrained, related, _ in points]
+        runs = [(sample, max(WINDOW * (reference or 0), MIN_WINDOW))
+                for sample, (_, _, _, reference) in zip(samples, points)]
+        if len(points) == 1:
+            value, constrained, related, _ = points[0]
+            title = f"{self.flop.name} {table.name} at {value * 1e3:.4f} ps, {constrained:g} and {related:g} " \
+                    f"ns, {self.corner.name}"
+        else:
+            title = f"{self.flop.name} {table.name}, {len(points)} probes, {self.corner.name}"
+        path, found = self.runs(runs, title)
+        names = ["q"] + list(self.flop.copies)
+        return [judge(sample, values, delay, reference, vdd, names, path)
+                for sample, (values, delay), (_, _, _, reference) in zip(samples, found, points)]
+
+    def probe(self, value, constrained, related, reference):
+        return self.probes([(value, constrained, related, reference)])[0]
