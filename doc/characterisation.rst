@@ -144,10 +144,11 @@ edge, and a wrong start state stops the build.
 3.1 Probes
 ----------
 
-A probe is one transient at a 5 ps largest step with 0.001 pF on Q. At 20 ps the delay of Q
-moved by up to 1.8 ps, and not always in one direction, between data offsets 0.1 ps apart near one
-hold boundary (D falling at 0.51636 ns, CLK at 0.0186 ns, typical corner). At 5 ps it rose by 0.12
-to 0.14 ps for each 0.1 ps over the same 21 offsets. Times are between half-swing crossings, as
+A probe is one transient at a 5 ps largest step with 0.001 pF on Q. In sweeps of 21 data offsets
+0.1 ps apart near one hold boundary (D falling at 0.51636 ns, CLK at 0.0186 ns, typical corner),
+run on 2026-12-20 with the probes of commit abcc24a, the delay of Q moved by up to 1.8 ps from one
+offset to the next, and not always in one direction, at a 20 ps step. At 5 ps it rose by 0.12 to
+0.14 ps for each 0.1 ps. Times are between half-swing crossings, as
 in the delay tables. The probes of each table are listed below.
 
 .. list-table::
@@ -251,11 +252,11 @@ The tests of the search and the probes are listed below.
        probe in which Q switches is a fail, and a copy slowed by halving the nMOS pair of the NAND
        ahead of its master, as copy 1 and as copy 3, sets the written setup.
 
-In a run of the searches of that test outside pytest, with copy 1 slowed, the setup of D rising at
-0.0186 ns on both pins was 157.7 ps, against 110.7 ps for the cell as drawn. At 110.7 ps Q switched
-while copy 1 kept its old level, and Q's delay was 1.34 times its reference. A search judged on Q
-alone gave the same 157.7 ps on that netlist, because Q switching against one copy that has not
-switched is that much slower, so Q's own push-out already fails there.
+In a run of the searches of that test outside pytest on 2026-12-20, with copy 1 slowed, the setup of
+D rising at 0.0186 ns on both pins was 157.7 ps, against 110.7 ps for the cell as drawn. At 110.7 ps
+Q switched while copy 1 kept its old level, and Q's delay was 1.34 times its reference. A search
+judged on Q alone gave the same 157.7 ps on that netlist, because Q switching against one copy that
+has not switched is that much slower, so Q's own push-out already fails there.
 
 
 4. Verilog models

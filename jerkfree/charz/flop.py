@@ -28,9 +28,6 @@ class Flop:
     area: float
     netlist: Path
 
-    outputs = property(lambda self: (self.output,))
-    functions = property(lambda self: {self.output: "IQ"})
-
     def storage(self, level):
         """(node, level) of every storage node while the flop holds `level`."""
         return tuple((node, value if level else 1 - value) for node, value in self.holding_one)

@@ -111,3 +111,6 @@ line of a run is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN m
 that failed is listed in `signoff/pending`, the list of items that are not built or not met yet, so the
 library is not signed off while that list holds a row. SIGNOFF FAIL and SIGNOFF ERROR fail `make test`
 and CI.
+
+`.ci/run` prints the time of each step. Its runs on two cores, the budget of record, are in jerkfree CI
+time on 2 cores.
