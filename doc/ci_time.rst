@@ -9,8 +9,8 @@ jerkfree CI time on 2 cores
 The budget of record is a machine with two cores, on which ``.ci/run`` must end within 60 minutes.
 Each run below is ``.ci/run`` on a clean clone of main under ``taskset -c 0,1``, started with an
 empty environment apart from ``PATH`` and ``PDK_ROOT``, on the 8-core Intel Xeon at 2.00 GHz of
-this machine. The characteriser and signoff take their worker count from the cores allowed, so
-both ran two workers.
+this machine. The characteriser takes its worker count from the cores allowed, so it ran two
+workers.
 
 .. list-table::
    :header-rows: 1
@@ -26,6 +26,12 @@ both ran two workers.
      - five combinational cells and je_dfrtmr_1, each constraint search started from the
        committed Liberty. The other six cores ran a cold characterisation of je_dfrtmr_1, probe
        timing runs and unit tests for most of the run.
+   * - 2
+     - 2026-12-20 21:05
+     - 0ff37d8
+     - the same library, with the probe windows cut and the probes of a table sharing decks
+       (jerkfree characterisation and models, section 3.1). The other six cores ran ``.ci/run``
+       of commit 254a87f under ``taskset -c 2-7`` for the first 25 minutes.
 
 
 2. Step times
@@ -35,37 +41,51 @@ The step times printed by ``.ci/run`` are listed below, in seconds.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14
+   :widths: 40 14 14
 
    * - step
      - run 1
+     - run 2
    * - install
      - 0
+     - 1
    * - make (install and every view)
      - 1582
+     - 1515
    * - make networks
      - 73
+     - 59
    * - make truth
      - 6
+     - 4
    * - make spacing
+     - 0
      - 0
    * - make test
      - 951
+     - 940
    * - make compare
      - 44
+     - 34
    * - total
      - 2656 (44.3 min)
+     - 2553 (42.6 min)
 
-Run 1 exited with 0. In ``make``, the characterisation took 1396 s of its 1582 s, 46.5
+Both runs exited with 0. In run 1, the characterisation in ``make`` took 1396 s of its 1582 s, 46.5
 core-minutes in all: 13.7 in the searches of je_dfrtmr_1, 9.2 in the arcs of je_voterr_1, 7.8 in
 the delay and energy decks of je_dfrtmr_1, 4.9 in the arcs of je_maji3_bdd_1, 3.3 in the passive
 energy of je_dfrtmr_1 and the rest in the other cells. In ``make test`` signoff printed 211, 134,
 147 and 197 s for the arcs, logic, spec and faults checks of ``signoff/jerkfree.toml``.
 
+In run 2 the searches of je_dfrtmr_1 took 9.9 core-minutes against 13.7 in run 1, and the whole
+characterisation 1341 s against 1396 s. The other decks took longer than in run 1 (the arcs of
+je_voterr_1 10.5 core-minutes against 9.2), with the other six cores under a heavier load, so the
+step times of the two runs are not a clean comparison of the cut.
+
 
 3. Budget
 =========
 
-The run is under 60 minutes, but it covers six of the library's twelve cells and no routed block,
+Both runs are under 60 minutes, but they cover six of the library's twelve cells and no routed block,
 so the pending row ``open:budget:ci-2-cores`` stays until a 2-core run of the finished library,
 with every cell, the block and every bench, is under 60 minutes.

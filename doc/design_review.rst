@@ -122,8 +122,8 @@ voterr_parity_flag and dfrtmr_swap_pins exist.
      - Every step. CI prints each step's time, and the first characterisation step measures the
        per-transient times.
      - Open as ``open:budget:ci-2-cores`` until a measured 2-core run of the finished library is
-       under 60 minutes. The first 2-core run, of six cells and no block, took 44.3 minutes (jerkfree
-       CI time on 2 cores, section 2).
+       under 60 minutes. Two 2-core runs of six cells and no block took 44.3 and 42.6 minutes
+       (jerkfree CI time on 2 cores, section 2).
    * - DR-10
      - The budget priced all three flip-flops like je_dfrtmr_1, but DE of je_dftmrv_1 and SCE of
        je_sdfrtmr_1 need setup and hold at both stored levels (6 and 10 searches a grid point).
