@@ -207,14 +207,14 @@ def test_no_committed_file_or_cell_gives_no_values(tmp_path):
 def test_garbled_committed_file_fails(tmp_path):
     broken = tmp_path / "broken.lib"
     broken.write_text((CASES / "flop_committed.lib").read_text().replace('"0.1, 0.15, 0.2"', '"0.1, x, 0.2"'))
-    with pytest.raises(CharzError, match="not a list of numbers"):
+    with pytest.raises(CharzError, match="'x' is not a number"):
         committed(broken, "je_dfrtmr_1")
 
 
 def test_committed_table_of_the_wrong_shape_fails(tmp_path):
     broken = tmp_path / "short.lib"
     broken.write_text((CASES / "flop_committed.lib").read_text().replace('"0.1, 0.15, 0.2"', '"0.1, 0.15"'))
-    with pytest.raises(CharzError, match="not 3 x 3"):
+    with pytest.raises(CharzError, match="expected 3 rows of 3"):
         committed(broken, "je_dfrtmr_1")
 
 

@@ -5,12 +5,11 @@
 import argparse
 import csv
 import logging
+import os
 import sys
 import time
-from pathlib import Path
-
-import os
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from ..kit import kit_lef
 from .cells import kit_cell, library_cell, read_areas
@@ -242,10 +241,12 @@ def main(argv=None):
             if not args.lef:
                 raise CharzError("--lef is needed for library cells")
             areas = read_areas(args.lef)
-            flops = [library_flop(name, args.cells_dir, args.netlists, areas) for name in args.cells
-                     if is_flop(name, args.cells_dir)]
-            cells = [library_cell(name, args.cells_dir, args.netlists, areas) for name in args.cells
-                     if not is_flop(name, args.cells_dir)]
+            cells = []
+            for name in args.cells:
+                if is_flop(name, args.cells_dir):
+                    flops.append(library_flop(name, args.cells_dir, args.netlists, areas))
+                else:
+                    cells.append(library_cell(name, args.cells_dir, args.netlists, areas))
         index = INDEX.adding(args.add_transition, args.add_load)
         characterise(cells, corners, args.library, args.out, args.runs, args.jobs, ngspice=args.ngspice,
                      index=index, flops=flops, warm=args.warm)

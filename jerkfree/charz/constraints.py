@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..views.liberty_read import LibertyError, read
+from ..views import liberty_read
 from .corners import CharzError
 from .probes import Prober
 from .search import HIGHEST, LOWEST, SearchError, extrapolate, resolution, search
@@ -39,14 +39,6 @@ def points(table, index=CONSTRAINT_INDEX):
 # Committed values
 # -----------------------------------------------------------------------------
 
-def _numbers(attribute, source):
-    text = attribute.value if isinstance(attribute.value, tuple) else (attribute.value,)
-    try:
-        return [[float(item) for item in part.replace("\\", "").split(",")] for part in text]
-    except ValueError:
-        raise CharzError(f"{source} line {attribute.line}: '{attribute.value}' is not a list of numbers") from None
-
-
 def committed(path, cell, index=CONSTRAINT_INDEX):
     """{(pin, related, timing_type, edge): [[ns]]} of a cell in a committed Liberty file.
 
@@ -56,13 +48,18 @@ def committed(path, cell, index=CONSTRAINT_INDEX):
     path = Path(path) if path else None
     if path is None or not path.is_file():
         return {}
+
+    def fail(item, reason):
+        raise CharzError(f"{path} line {item.line}: {reason}")
+
     try:
-        library = read(path, CharzError)
-    except LibertyError as error:
+        library = liberty_read.read(path, CharzError)
+    except liberty_read.LibertyError as error:
         raise CharzError(str(error)) from None
     groups = [group for group in library.children("cell") if group.args and group.args[0] == cell]
     if not groups:
         return {}
+    templates = {group.args[0]: group for group in library.children("lu_table_template") if group.args}
 
     found = {}
     for pin in groups[0].children("pin"):
@@ -72,25 +69,14 @@ def committed(path, cell, index=CONSTRAINT_INDEX):
             if related is None or kind is None:
                 continue
             for edge in ("rise", "fall"):
-                tables = timing.children(f"{edge}_constraint")
-                if not tables:
-                    continue
-                table = tables[0]
-                axes = [table.attribute(name) for name in ("index_1", "index_2")]
-                values = table.attribute("values")
-                if values is None or axes[0] is None:
-                    raise CharzError(f"{path} line {table.line}: constraint table without index_1 or values")
-                axis_values = [_numbers(axis, path)[0] for axis in axes if axis is not None]
-                if any(tuple(axis) != tuple(index) for axis in axis_values):
-                    log.info("%s line %d: another index, so no warm start", path, table.line)
-                    continue
-                rows = _numbers(values, path)
-                sizes = [len(axis) for axis in axis_values]
-                shape = tuple(sizes) if len(sizes) == 2 else (1, sizes[0])
-                if (len(rows), *{len(row) for row in rows}) != shape:
-                    raise CharzError(f"{path} line {values.line}: values are not {shape[0]} x {shape[1]}")
-                key = (pin.args[0], related.value.strip('"'), kind.value.strip('"'), edge)
-                found[key] = rows
+                for group in timing.children(f"{edge}_constraint")[:1]:
+                    where = f"{cell} pin {pin.args[0]} {edge}_constraint"
+                    values = liberty_read.table(group, templates, where, fail)
+                    if any(axis != tuple(index) for axis in values.indices):
+                        log.info("%s line %d: another index, so no warm start", path, group.line)
+                        continue
+                    key = (pin.args[0], related.value.strip('"'), kind.value.strip('"'), edge)
+                    found[key] = [list(row) for row in values.rows]
     return found
 
 

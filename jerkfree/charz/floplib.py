@@ -6,10 +6,10 @@ from dataclasses import dataclass
 
 from .constraints import CONSTRAINT_INDEX
 from .corners import INDEX, MAX_CAPACITANCE, MAX_TRANSITION, CharzError
-from .decks import SETTLED, START
+from .decks import START
 from .flopdecks import PASSIVE_TRANSITIONS, flop_arcs, leakage_states, passive_states
 from .liberty import _index, _table, number, templates
-from .tables import Sample, internal_energy, slowest
+from .tables import edge_sample, internal_energy, slowest
 
 CONSTRAINT_TEMPLATE = f"CONSTRAINT_{len(CONSTRAINT_INDEX)}x{len(CONSTRAINT_INDEX)}"
 PULSE_TEMPLATE      = f"mpw_CONSTRAINT_{len(CONSTRAINT_INDEX)}x1"
@@ -44,8 +44,6 @@ def flop_templates():
 def flop_arc_tables(arc, per_side, vdd, source, index=INDEX):
     """[row][col] Sample of the slowest side state; per_side: {side: points of its deck}."""
     grid = {}
-    load_rising = arc.output_edge == "rise"
-    rail = vdd if load_rising else 0.0
     for side in range(len(arc.states)):
         points = per_side.get(side)
         if points is None:
@@ -55,14 +53,9 @@ def flop_arc_tables(arc, per_side, vdd, source, index=INDEX):
                 key = ("point", str(side), str(row), str(col))
                 if key not in points:
                     raise CharzError(f"{source}: nothing printed at {' '.join(key)}")
-                values = points[key]
-                if abs(values["final1"] - rail) > SETTLED * vdd:
-                    raise CharzError(f"{source}: {arc.output} at {values['final1']:.4g} V, not settled at side "
-                                     f"state {side}, row {row}, column {col}")
-                load = index.loads[col] * 1e-12
-                energy = internal_energy(vdd, values["charge1"], values["start1"], values["end1"],
-                                         values["t1"] - START, load, load_rising)
-                sample = Sample(values["delay1"] * 1e9, values["transition1"] * 1e9, energy * 1e12, side)
+                place = f"{arc.name} in side state {side}, row {row}, column {col}"
+                sample = edge_sample(points[key], "1", arc.output_edge, index.loads[col] * 1e-12, vdd, side, source,
+                                     place)
                 grid.setdefault((row, col), []).append(sample)
     return [[slowest(grid[(row, col)]) for col in range(len(index.loads))] for row in range(len(index.transitions))]
 

@@ -4,7 +4,7 @@
 
 import itertools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kit import failures, run_ngspice
@@ -282,11 +282,10 @@ class Prober:
     table: Table
     folder: Path
     ngspice: str = "ngspice"
-    count: itertools.count = None
+    count: itertools.count = field(default_factory=itertools.count, init=False)
 
     def __post_init__(self):
         self.folder = Path(self.folder)
-        self.count = itertools.count()
 
     def runs(self, runs, title):
         """(values, delay) of each (scenario, window), all in one deck."""

@@ -42,6 +42,17 @@ def internal_energy(vdd, charge, current_start, current_end, seconds, load, risi
     return supplied - leakage - stored
 
 
+def edge_sample(values, number, output_edge, load, vdd, state, source, place):
+    """Sample of one measured edge, whose output must have settled at its rail; load in F."""
+    final = values["final" + number]
+    rail = vdd if output_edge == "rise" else 0.0
+    if abs(final - rail) > SETTLED * vdd:
+        raise CharzError(f"{source}: output at {final:.4g} V, not settled at the end of {place}")
+    energy = internal_energy(vdd, values["charge" + number], values["start" + number], values["end" + number],
+                             values["t" + number] - START, load, output_edge == "rise")
+    return Sample(values["delay" + number] * 1e9, values["transition" + number] * 1e9, energy * 1e12, state)
+
+
 def arc_tables(arc, points, vdd, source, index=INDEX):
     """Per output edge and table point, the slowest sensitising side state, from an arc deck's values."""
     samples = {"rise": {}, "fall": {}}
@@ -56,16 +67,8 @@ def arc_tables(arc, points, vdd, source, index=INDEX):
                 load = index.loads[col] * 1e-12
 
                 for number, output_edge in (("1", edge), ("2", back)):
-                    final = values["final" + number]
-                    rail = vdd if output_edge == "rise" else 0.0
-                    if abs(final - rail) > SETTLED * vdd:
-                        raise CharzError(f"{source}: output at {final:.4g} V, not settled at the end of edge "
-                                         f"{number} of side state {state}, row {row}, column {col}")
-                    energy = internal_energy(vdd, values["charge" + number], values["start" + number],
-                                             values["end" + number], values["t" + number] - START, load,
-                                             output_edge == "rise")
-                    sample = Sample(values["delay" + number] * 1e9, values["transition" + number] * 1e9,
-                                    energy * 1e12, state)
+                    place = f"edge {number} of side state {state}, row {row}, column {col}"
+                    sample = edge_sample(values, number, output_edge, load, vdd, state, source, place)
                     samples[output_edge].setdefault((row, col), []).append(sample)
 
     tables = {}
