@@ -131,15 +131,15 @@ slave node of Q's polarity that the probes read in each copy (q1, q2 and q3).
      - the 12 states in which the flop can rest (Q is 0 while RESET_B is low), each from an
        operating point with a ``.nodeset`` on every storage node, whose Q is checked.
 
-Constraint tables are 3 x 3 (``CONSTRAINT_3x3``) over 0.0186, 0.51636 and 2.5074 ns, rows by the
-transition of the constrained pin and columns by that of CLK. Pulse-width tables are 1 x 3
-(``mpw_CONSTRAINT_3x1``) over the transition of the pulsed pin. Interpolation at 1.263 ns, between
-grid points, was not simulated here. The architecture (section 4) puts its optimism at about 40 ps.
+Constraint tables start on the kit's constraint index, 0.0186, 0.51636, 1.263 and 2.5074 ns, under
+the kit's templates ``CONSTRAINT_4x4`` (rows by the transition of the constrained pin, columns by
+that of CLK) and ``mpw_CONSTRAINT_4x4`` (pulse widths, by the transition of the pulsed pin). A
+table whose interpolation is optimistic between its points is refined, as described in section
+3.3, and then carries its own ``index_1`` and ``index_2``.
 
-Every delay run and every probe starts from a known state. A ``.ic`` line sets the slave nodes of
-all three copies to the stored level, and the master nodes as well when CLK starts high, because
-the master is then closed. Each probe also reads Q and the three slave nodes before its first
-edge, and a wrong start state stops the build.
+The delay, energy and leakage runs start from a ``.ic`` on the slave nodes of all three copies,
+and on the master nodes as well when CLK starts high, because the master is then closed. Probes
+start from the state that clocking leaves, as described in section 3.1.
 
 3.1 Probes
 ----------
@@ -204,10 +204,20 @@ plus two ramps wide, at the same clock transition, in a window of 1.5 ns. A remo
 when Q and the three slave nodes stay below 10 % of VDD from the start of the clock edge to the end
 of the window.
 
-The references of a table share one deck, and so do the two warm-start probes of all its points.
-Every other probe has a deck of its own. Each run in a shared deck resets the circuit and starts from
-its own operating point. In a warm run of all 126 searches with shared decks every point was
-confirmed, as it had been with a deck for each probe.
+The references of a table share one deck, and so do the two warm-start probes of all its points
+and the centre probes. Every other probe has a deck of its own. Each run in a shared deck resets
+the circuit and starts from the deck's ``.ic``.
+
+Every probe starts from the state that a reset and a clock cycle leave. For each start state of a
+table (Q and the levels of CLK, D and RESET_B at the first edge) one settling transient holds
+RESET_B low, releases it at 0.5 ns, loads the start value with a CLK edge at 1.5 ns, lowers CLK at
+2.5 ns, moves CLK to its start level at 3.5 ns and D and RESET_B at 4.0 ns, with 31 ps ramps. The
+voltage of every net of the extracted netlist that no source drives, 47 nets of je_dfrtmr_1 with
+Q among them, is read at 5.5 ns and set by ``.ic`` in every probe of the deck, and a deck whose
+start state leaves a net out is not written. A settling run that leaves Q or a copy away from the
+start value stops the build. An operating point with ``.ic`` on the slave nodes alone leaves the
+inner stack nodes of the keepers where leakage puts them, and the setup written from it was
+optimistic for one copy (DR-27).
 
 A delay measure that fails, because Q never crossed half swing, makes the probe a fail. Every
 other measure must be printed, and a missing one, an ngspice error or a Q that crosses before its
@@ -230,6 +240,177 @@ narrow it until its width is at most the resolution, the smaller of 1 ps and 10 
 magnitude and never below 0.1 ps. The passing end is written. A pass found below a fail stops the
 table with both values.
 
+3.3 Midpoints and refinement
+----------------------------
+
+After a table has been searched, the centre of every grid cell and the midpoint of every cell edge
+are probed at the table's interpolated value there plus the larger of 5 % and 2 ps. That is the
+tolerance of signoff's ``arcs`` check, added on the later and safe side. A midpoint lies halfway
+between neighbouring index values, rounded to 0.01 ps of transition. A two-axis table on the kit's
+index has 9 centres and 24 edge midpoints, and a pulse-width table 3 centres. Q and every copy must
+pass the table's own rule at each of them. The midpoints of one table share a deck, and references
+are run at the midpoint transitions too.
+
+A failing midpoint means that the constraint bends there, so that a block reading the table by
+interpolation would be optimistic. The table is then refined. A failing edge midpoint adds its
+transition to the index of the axis along which the edge runs, and a failing centre whose four
+edges pass adds its transitions to both axes. The new rows and columns are searched, with guesses
+from their neighbours, and every midpoint of the finer table is probed again. A table that would
+need more than 12 points on an axis stops the build with its table, corner and first failing
+midpoint, and a table is written only when every midpoint of its final index passes. A refined
+table carries its own ``index_1`` and ``index_2`` under the kit's template.
+
+A build starts each table from the committed one, on its index, and confirms every point with two
+probes. If any committed point is not confirmed, the table starts again on the kit's index, with
+the committed values as the starts of the searches, so that the index follows the netlist and not
+the history of earlier builds.
+
+The first cold run on the kit's index alone, probing centres only (started 2026-12-21 01:38 UTC),
+failed centres in 6 of the 18 tables, all in the first interval (0.0186 to 0.51636 ns) of one
+axis. Searches at the failing centres of that run gave the boundaries below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 22 12 12 12
+
+   * - corner
+     - table
+     - centre (ns)
+     - table (ps)
+     - probed (ps)
+     - boundary (ps)
+   * - typ
+     - D setup, rising
+     - 0.26748 / 0.88968
+     - 47.19
+     - 49.55
+     - 55.49
+   * - typ
+     - D setup, rising
+     - 0.26748 / 1.8852
+     - -32.18
+     - -30.18
+     - -23.86
+   * - typ
+     - RESET_B recovery
+     - 0.26748 / 0.88968
+     - 48.24
+     - 50.66
+     - 53.93
+   * - typ
+     - D hold, falling
+     - 0.88968 / 0.26748
+     - -39.44
+     - -37.44
+     - -37.35
+   * - typ
+     - CLK low width
+     - 0.26748
+     - 275.24
+     - 289.00
+     - 294.98
+   * - typ
+     - RESET_B low width
+     - 0.26748
+     - 256.39
+     - 269.21
+     - 290.94
+   * - slow
+     - RESET_B low width
+     - 0.26748
+     - 364.54
+     - 382.77
+     - 383.41
+
+A common index of six points, with the kit's delay-index points 0.174 and 0.3294 ns added, was
+tried next (started 02:18 UTC). It passed those tables but failed centres in 6 others, among
+them D setup falling at 0.88968 / 0.42288 ns and D hold rising and RESET_B removal at 0.0963 /
+0.88968 ns, at both corners, so the bend lies in different cells in different tables. A common
+index fine enough for every table would have cost about 110 transients a two-axis table in CI,
+against about 50 on the kit's index, which is why each table is refined on its own.
+
+Refinement on centres alone (started 02:42 UTC) split six tables once each and passed every
+centre. Searches at edge midpoints of those tables then showed that a centre can pass while an edge
+of its cell fails, where the constraint bends one way along one axis and the other way along the
+other. In the typical D hold rising table, at 0.0186 / 0.26748 ns, the table read 4.86 ps and the
+boundary was 21.02 ps, while the centre of that cell was 1.1 ps off. Edge midpoints have been
+probed since.
+
+The cold run that made the committed tables (started 03:40 UTC, all 8 cores, centres and edges
+probed) refined the tables listed below, each along one axis. The CLK high width at both corners
+and the CLK low width at the slow corner kept the kit's index, and every midpoint of every final
+table passed. With a limit of 8 points an axis, the run before it (started 03:14 UTC) stopped on
+the slow D hold rising table, which needs 9 points on the CLK axis, so the limit was raised to 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 10 46
+
+   * - corner
+     - table
+     - size
+     - points added (ns)
+   * - typ
+     - D setup, rising
+     - 8 x 4
+     - 0.26748, 0.39192, 0.70302, 0.88968 on the D axis
+   * - typ
+     - D setup, falling
+     - 8 x 4
+     - 0.26748, 0.39192, 0.88968, 1.8852 on the D axis
+   * - typ
+     - D hold, rising
+     - 4 x 8
+     - 0.14304, 0.26748, 0.88968, 1.8852 on the CLK axis
+   * - typ
+     - D hold, falling
+     - 4 x 8
+     - 0.26748, 0.70302, 0.88968, 1.8852 on the CLK axis
+   * - typ
+     - RESET_B recovery
+     - 7 x 4
+     - 0.26748, 0.70302, 0.88968 on the RESET_B axis
+   * - typ
+     - RESET_B removal
+     - 4 x 8
+     - 0.14304, 0.26748, 0.88968, 1.8852 on the CLK axis
+   * - typ
+     - CLK low width
+     - 1 x 5
+     - 0.26748
+   * - typ
+     - RESET_B low width
+     - 1 x 5
+     - 0.26748
+   * - slow
+     - D setup, rising
+     - 6 x 4
+     - 0.26748, 0.88968 on the D axis
+   * - slow
+     - D setup, falling
+     - 8 x 4
+     - 0.26748, 0.88968, 1.5741, 1.8852 on the D axis
+   * - slow
+     - D hold, rising
+     - 4 x 9
+     - 0.14304, 0.26748, 0.39192, 0.88968, 1.8852 on the CLK axis
+   * - slow
+     - D hold, falling
+     - 4 x 8
+     - 0.26748, 0.70302, 0.88968, 1.8852 on the CLK axis
+   * - slow
+     - RESET_B recovery
+     - 6 x 4
+     - 0.26748, 0.88968 on the RESET_B axis
+   * - slow
+     - RESET_B removal
+     - 4 x 8
+     - 0.26748, 0.39192, 0.88968, 1.8852 on the CLK axis
+   * - slow
+     - RESET_B low width
+     - 1 x 5
+     - 0.26748
+
 The tests of the search and the probes are listed below.
 
 .. list-table::
@@ -246,17 +427,204 @@ The tests of the search and the probes are listed below.
        at 0.27 ps there.
    * - ``tests/test_flop_probes.py``
      - probe waveforms, the push-out limit just inside and just past, a stale copy, the start
-       state, the removal level on Q and on a copy, and the reading of committed values.
+       state, the removal level on Q and on a copy, and the reading of committed values. The
+       settling waveforms of four tables, a probe deck that sets every undriven net of a netlist
+       case (counted in the test apart from the characteriser), a start state with a net left out or
+       an unknown net, and settling runs that end away from the start value, miss a net or print a
+       garbled value, each of which must fail.
+   * - ``tests/test_constraint_midpoints.py``
+     - midpoint positions and interpolated values, the margin on the safe side for positive,
+       negative and near-zero values, a centre and an edge just inside the margin (passes) and
+       just past it (fails) for a positive and a negative table, the axis that each failing
+       midpoint splits, refinement of made-up boundaries (one bent along D, one bent opposite ways
+       along D and CLK, whose centre passes while an edge fails, and a pulse width) until every
+       midpoint passes, a boundary that no index of 12 points resolves (stops the build), warm
+       confirmation of a refined table, the restart on the kit's index of a committed table that
+       no longer holds, the Liberty of a refined table, and garbled tables and indices.
    * - ``tests/test_flop_search.py``
      - in ngspice on the extracted cell, a probe whose delay measure fails is a fail, a removal
        probe in which Q switches is a fail, and a copy slowed by halving the nMOS pair of the NAND
-       ahead of its master, as copy 1 and as copy 3, sets the written setup.
+       ahead of its master, as copy 1 and as copy 3, sets the written setup. The setup of D
+       falling at 0.0186 ns on both pins is searched from the settled start and from the former
+       operating-point start, and the first must be the larger and fail at the second's value.
 
 In a run of the searches of that test outside pytest on 2026-12-20, with copy 1 slowed, the setup of
 D rising at 0.0186 ns on both pins was 157.7 ps, against 110.7 ps for the cell as drawn. At 110.7 ps
 Q switched while copy 1 kept its old level, and Q's delay was 1.34 times its reference. A search
 judged on Q alone gave the same 157.7 ps on that netlist, because Q switching against one copy that
 has not switched is that much slower, so Q's own push-out already fails there.
+
+
+3.4 Cost
+--------
+
+The core-minutes of the constraint searches of je_dfrtmr_1 are listed below, summed from the
+``times.csv`` of each run. Each search runs one ngspice at a time, so its wall time is its core
+time. The cold run is the one of section 3.3 that made the committed tables, with no committed
+value to start from. The warm run is ``make liberty`` on the committed tables, as CI runs it
+(started 2026-12-21 04:08 UTC, all 8 cores, nothing else running). Both ran on the 8-core Intel
+Xeon at 2.00 GHz of this machine. Transients count the references, searches, settling runs and
+midpoint probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - corner
+     - cold (core-min)
+     - warm (core-min)
+     - warm transients
+     - warm s a transient
+   * - typ_1p20V_25C
+     - 63.1
+     - 20.9
+     - 947
+     - 1.33
+   * - slow_1p08V_125C
+     - 72.7
+     - 22.3
+     - 908
+     - 1.47
+
+A warm 8 x 4 table costs about 150 transients (references at its 7 CLK transitions, 64 warm-start
+probes, 73 midpoints and 2 settling runs), and a table on the kit's index 74. The searches on the
+3 x 3 tables took 9.9 core-minutes for both corners together, in run 2 of jerkfree CI time on 2
+cores, and the centre-only tables of section 3.3 took 19.1 in a warm run (started 02:57 UTC).
+A change of the flop's netlist fails the warm probes, so a rebuild after one costs the cold
+figures, about 136 core-minutes, which is about 68 minutes on 2 cores for the searches alone.
+
+
+3.5 Change against the 3 x 3 tables
+-----------------------------------
+
+The largest change of a written value at the points that the 3 x 3 tables of commit 8a82371 share
+with the committed tables (0.0186, 0.51636 and 2.5074 ns on each axis) is listed below for each
+table, constrained / related transition. The large changes are those of the settled start. In D
+setup falling at 0.0186 ns on both pins the value went from 13.75 to 29.07 ps at typ and from
+20.83 to 46.85 ps at slow. Searched from both starts on the extracted cell in
+``tests/test_flop_search.py`` (run of 2026-12-21), that point gave 14.10 ps from the operating
+point and 29.56 ps from the settled start, where m2_pu_1 settles at 0.590 V. At 14.10 ps from
+the settled start copy 2 kept its old value (1.2 V at the end of the window) while Q and the other
+two copies switched, Q 421.8 ps after CLK against a reference of 302.1 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 20 10 20 13 13
+
+   * - corner
+     - table
+     - change (ps)
+     - at (ns)
+     - 3 x 3 (ps)
+     - now (ps)
+   * - typ
+     - CLK high width
+     - -2.46
+     - 2.5074
+     - 834.44
+     - 831.98
+   * - typ
+     - CLK low width
+     - -0.23
+     - 0.51636
+     - 393.77
+     - 393.54
+   * - typ
+     - D setup, rising
+     - +0.94
+     - 2.5074 / 0.51636
+     - 459.93
+     - 460.87
+   * - typ
+     - D setup, falling
+     - +35.19
+     - 2.5074 / 2.5074
+     - -93.51
+     - -58.32
+   * - typ
+     - D hold, rising
+     - +0.83
+     - 2.5074 / 0.0186
+     - -428.68
+     - -427.85
+   * - typ
+     - D hold, falling
+     - +37.10
+     - 2.5074 / 0.0186
+     - -213.07
+     - -175.97
+   * - typ
+     - RESET_B recovery
+     - -1.33
+     - 0.51636 / 0.51636
+     - 163.08
+     - 161.75
+   * - typ
+     - RESET_B removal
+     - +1.80
+     - 0.51636 / 0.0186
+     - -207.64
+     - -205.83
+   * - typ
+     - RESET_B low width
+     - -9.67
+     - 2.5074
+     - 730.52
+     - 720.84
+   * - slow
+     - CLK high width
+     - +1.65
+     - 0.0186
+     - 242.48
+     - 244.14
+   * - slow
+     - CLK low width
+     - +0.82
+     - 0.0186
+     - 253.60
+     - 254.41
+   * - slow
+     - D setup, rising
+     - +1.17
+     - 0.51636 / 0.51636
+     - 247.73
+     - 248.90
+   * - slow
+     - D setup, falling
+     - +51.83
+     - 2.5074 / 2.5074
+     - -102.96
+     - -51.14
+   * - slow
+     - D hold, rising
+     - +1.38
+     - 2.5074 / 0.0186
+     - -619.21
+     - -617.83
+   * - slow
+     - D hold, falling
+     - +47.47
+     - 2.5074 / 0.0186
+     - -323.89
+     - -276.42
+   * - slow
+     - RESET_B recovery
+     - -2.17
+     - 0.51636 / 2.5074
+     - 21.67
+     - 19.50
+   * - slow
+     - RESET_B removal
+     - +2.96
+     - 0.51636 / 0.51636
+     - -135.02
+     - -132.06
+   * - slow
+     - RESET_B low width
+     - -14.71
+     - 2.5074
+     - 1094.22
+     - 1079.51
 
 
 4. Verilog models
@@ -624,3 +992,17 @@ The points below were found while the characteriser was built and are not covere
   (``signoff run signoff/jerkfree.toml`` of 2026-12-20). The lowest is
   je_voterr_1, ERR from A at typ, 19.03 fJ against 28.13 fJ, where the rising and the falling
   output of a non-unate arc come from different side states.
+* The CLK to Q and RESET_B to Q delays, their energies and the passive energies of je_dfrtmr_1
+  start from a ``.ic`` on the storage nodes and an operating point, not from the settled state of
+  the probes. The reference delay of a probe, which comes from the settled state, was 302.1 ps
+  for D falling at 0.0186 ns on both pins at typ, against 305.4 ps from the operating point
+  (step 6b runs of 2026-12-21). The delay tables were not compared with the settled start.
+* Between its points a constraint table is probed at the centres of the cells and the midpoints
+  of their edges only. Other points between them, such as a quarter of a cell, are not probed.
+* The settling run reads the state 1.5 ns after its last input change and 3 ns after its last
+  clock edge. Leakage moves the floating stack nodes further over microseconds, so a flop that has
+  held its value much longer than a few clock periods of that length starts from another state. A
+  run with 46.5 ns instead of 1.5 ns of idle time moved the centre boundary of the typical D hold
+  rising table from 80.67 to 80.22 ps.
+* The limit of 12 points an axis is higher than any table needs today (9 on the slow D hold
+  rising table), and a netlist change that needs more stops the build.

@@ -373,3 +373,100 @@ findings of the review of that change are listed below with the test or run that
        the slow copy alone and to exceed that of the flop as drawn.
      - In place.
 
+
+
+6. Findings of the review of steps 4b to 6
+==========================================
+
+The library of steps 4b to 6 was used as a block designer would use it, in a routed block and in
+re-simulations of the constraint tables of je_dfrtmr_1 on and between grid points, and the revised
+architecture was reviewed again. The findings are listed below with the test or run that covers
+each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR-26
+     - Between the points of the 3 x 3 constraint grid the bilinear setup of je_dfrtmr_1 is
+       optimistic. With D falling at 1.263 ns and CLK at 0.25 ns the table gave 179.1 ps at typ and
+       260.6 ps at slow, where Q and all three copies keep the old value. The boundaries are 214.1
+       and 316.9 ps.
+     - high
+     - Constraint tables start 4 x 4 on the kit's index (0.0186, 0.51636, 1.263 and 2.5074 ns) and
+       pulse widths 1 x 4. The centre of every grid cell and the midpoint of every cell edge are
+       probed at the interpolated value plus the larger of 5 % and 2 ps. On the kit's index alone 6
+       of 18 tables failed a centre, and centres alone missed edges that were up to 16 ps
+       optimistic, so a failing midpoint splits its cell, up to 12 points an axis, and a table that
+       still fails stops the build with its table, corner and point (jerkfree characterisation and
+       models, section 3.3).
+     - Midpoint probes of every table at both corners in every build.
+       tests/test_constraint_midpoints.py passes a midpoint just inside the margin and fails one just
+       past it, for positive and negative tables, splits a cell along its failing edge, refines made-up
+       boundaries until every midpoint passes (one whose centre passes while an edge fails among
+       them), stops on one that no index of 12 points resolves, and fails garbled tables.
+     - In place.
+   * - DR-27
+     - Probes started from an operating point with ``.ic`` on the slave nodes alone, so the inner
+       stack nodes of the keepers sat where leakage puts them (m2_pu_1 at 1.17 V against 0.53 V after
+       a clock cycle). At the written setup of D falling at 0.0186 / 0.0186 ns (13.7 ps, typ) copy 2
+       keeps the old value once m2_pu_1 is set to its clocked value.
+     - high
+     - One settling transient for each start state of a table resets the flop, clocks the start
+       value in and moves the inputs to the probe's start levels, CLK first. The voltage of every
+       net that no source drives is read at its end and set by ``.ic`` in every probe of the deck.
+     - tests/test_flop_search.py searches that case from both starts on the extracted cell, requires
+       the clocked start to give the larger value and the operating point's value to fail from the
+       clocked start. tests/test_flop_probes.py fails a start state that leaves out a node of the
+       netlist and checks that a probe deck sets every one.
+     - In place.
+   * - DR-28
+     - In a routed block the power grid put a Via1 stack on the shared VSS rail of a je_dfrtmr_1 in
+       FS orientation. Its Metal2 pad ended 5 nm from the cell's Metal2, which sits 0.15 um from the
+       cell edge, and signoff ``routed`` reported two M2.b markers. The kit's cells have no Metal2
+       there.
+     - high
+     - A rail band free of cell Metal2, derived in the rule table (architecture, section 2).
+     - Step 6c band test with planted shapes, and the routed check of the step 7 block.
+     - Not built yet. Open as ``open:review:DR-28``.
+   * - DR-29
+     - A band of half the rail width plus M2.b (0.43 um) holds for the 0.29 um pad seen, but a grid
+       via with a pad as tall as the rail (0.44 um) is wider than Mn_e_w (0.39 um), so the wide-metal
+       spacing Mn_e (0.24 um) applies and 0.43 um leaves 0.21 um.
+     - medium
+     - The band is half the rail width plus Mn_e, 0.46 um.
+     - Step 6c band test.
+     - Not built yet. Open as ``open:review:DR-29``.
+   * - DR-30
+     - In je_dftmrv_1 the DE setup of a falling DE and the DE hold of a rising DE have a correct
+       outcome in which Q does not switch. Under the push-out rule no probe passes, the bracket
+       widens to +6 ns and the deck fails.
+     - medium
+     - Every table whose correct outcome leaves Q unchanged takes the stay rule of removal, with D
+       set against the stored value, at both stored levels.
+     - Step 9 characterisation, a probe test of each stay table at both stored levels.
+     - Not built yet. Open as ``open:review:DR-30``.
+   * - DR-31
+     - Drawing each layout once would remove the one run with the schematics absent, so a layout
+       step that read finger widths from a new cell's schematic would pass every test and LVS.
+     - medium
+     - ``make`` draws every cell from a copy of cells/ that holds only the layout sources, and a test
+       confirms that the GDS that signoff reads came from that run.
+     - Step 7b.
+     - Not built yet. Open as ``open:review:DR-31``.
+   * - DR-32
+     - The savings table counted two rows that save nothing, and the 4 x 4 tables with centre probes
+       were not priced (2,220 transients a run against 306, about 72 core-minutes). Three goals were
+       also rounded below their composite's area.
+     - high
+     - The transients of each flop are priced and the finished library is projected at about 230
+       core-minutes unless a probe gets cheaper. Step 7b measures the probe cost and projects the
+       library before step 9. The goals are rounded up in the locked limits.
+     - Step 7b projection, signoff ``goals``.
+     - Not built yet. Open as ``open:review:DR-32``.

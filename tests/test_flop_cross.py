@@ -16,9 +16,11 @@ LIBERTY   = ROOT / "build" / "lib" / "jerkfree_typ_1p20V_25C.lib"
 EXTRACTED = ROOT / "build" / "extracted" / "je_dfrtmr_1.spice"
 
 VDD      = 1.2
-DATA     = 0.51636      # ns, D transition: row 2 of the setup table
-CLOCK    = 0.0186       # ns, CLK transition: column 1
-EDGE     = 3.0          # ns, CLK at half swing
+DATA     = 0.51636      # ns, D transition of the setup table entry
+CLOCK    = 0.0186       # ns, CLK transition of the setup table entry
+RELEASE  = 0.5          # ns, RESET_B at half swing
+LOAD     = 1.5          # ns, first CLK edge at half swing, which loads 0
+EDGE     = 6.0          # ns, judged CLK edge at half swing
 SPAN     = 5            # ps each side of the written value
 COPIES   = ("q1", "q2", "q3")
 
@@ -31,22 +33,31 @@ def written_setup():
                   if group.attribute("timing_type").value == "setup_rising")
     table = timing.children("rise_constraint")[0]
     rows = [[float(value) for value in row.split(",")] for row in table.attribute("values").value]
-    return rows[1][0]
+
+    # the table may be refined, so the entry is found by its index values
+    index_1 = [float(value) for value in table.attribute("index_1").value[0].split(",")]
+    index_2 = [float(value) for value in table.attribute("index_2").value[0].split(",")]
+    return rows[index_1.index(DATA)][index_2.index(CLOCK)]
 
 
 def sweep_deck(path, offsets):
-    """D rising at each offset (ns) ahead of CLK, then once 2 ns ahead for the reference delay."""
+    """D rising at each offset (ns) ahead of CLK, then once 2 ns ahead for the reference delay.
+
+    Each run is one transient from reset: RESET_B is released, a first CLK cycle loads the old
+    value 0, and the judged CLK edge follows. No node is set by .ic.
+    """
     clock_ramp, data_ramp = CLOCK / 0.6, DATA / 0.6
+    clock = [(0, 0), (LOAD - clock_ramp / 2, 0), (LOAD + clock_ramp / 2, VDD), (LOAD + 1 - clock_ramp / 2, VDD),
+             (LOAD + 1 + clock_ramp / 2, 0), (EDGE - clock_ramp / 2, 0), (EDGE + clock_ramp / 2, VDD)]
     lines = [
         "* je_dfrtmr_1 setup sweep of D at 1 ps",
         f".lib {model_library()} mos_tt",
         ".temp 25",
         f'.include "{EXTRACTED}"',
         "xcell clk d reset_b q vdd 0 je_dfrtmr_1",
-        ".ic " + " ".join(f"v(xcell.{node})=0 v(xcell.{node}n)={VDD}" for node in COPIES),
         f"vvdd vdd 0 {VDD}",
-        f"vreset_b reset_b 0 {VDD}",
-        f"vclk clk 0 pwl(0 0 {EDGE - clock_ramp / 2}n 0 {EDGE + clock_ramp / 2}n {VDD})",
+        f"vreset_b reset_b 0 pwl(0 0 {RELEASE - clock_ramp / 2}n 0 {RELEASE + clock_ramp / 2}n {VDD})",
+        "vclk clk 0 pwl(" + " ".join(f"{time:.6g}n {volts:g}" for time, volts in clock) + ")",
         ".param middle=1",
         f"vd d 0 pwl(0 0 '(middle-{data_ramp / 2})*1n' 0 '(middle+{data_ramp / 2})*1n' {VDD})",
         "cload q 0 1f",
@@ -57,10 +68,11 @@ def sweep_deck(path, offsets):
         lines += [f"alterparam middle = {EDGE - offset:.6f}",
                   "reset",
                   f"tran 5p {EDGE + 3}n",
-                  f"meas tran delay trig v(clk) val={VDD / 2} rise=1 targ v(q) val={VDD / 2} rise=1",
+                  f"meas tran before find v(q) at={EDGE - 2.5}n",
+                  f"meas tran delay trig v(clk) val={VDD / 2} rise=2 targ v(q) val={VDD / 2} rise=1",
                   *[f"meas tran end_{node} find v({name}) at={EDGE + 2.9}n"
                     for node, name in [("q", "q")] + [(node, f"xcell.{node}") for node in COPIES]],
-                  f'echo "sweep {number} $&delay $&end_q $&end_q1 $&end_q2 $&end_q3"',
+                  f'echo "sweep {number} $&before $&delay $&end_q $&end_q1 $&end_q2 $&end_q3"',
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
@@ -79,7 +91,9 @@ def test_setup_matches_a_1ps_sweep(tmp_path):
         match = re.match(r"^sweep (\d+) (.*)$", line.strip())
         if match:
             fields = match.group(2).split()
-            rows[int(match.group(1))] = [float(value) for value in fields] if len(fields) == 5 else None
+            rows[int(match.group(1))] = [float(value) for value in fields] if len(fields) == 6 else None
+    assert all(row is None or row[0] < 0.1 * VDD for row in rows.values()), "the first cycle did not load 0"
+    rows = {number: row[1:] if row else None for number, row in rows.items()}
     reference = rows[len(offsets)]
     assert reference and all(level > 0.9 * VDD for level in reference[1:])
 

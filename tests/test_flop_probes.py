@@ -10,7 +10,10 @@ import pytest
 from jerkfree.charz.constraints import CONSTRAINT_INDEX, committed
 from jerkfree.charz.corners import CharzError
 from jerkfree.charz.flop import make_flop
-from jerkfree.charz.probes import LEVEL, PUSH_OUT, Table, judge, pulse_points, ramp, scenario, tables
+from jerkfree.charz.probes import (LEVEL, PUSH_OUT, Table, initial_line, judge, probe_deck, pulse_points, ramp,
+                                   scenario, settle_waves, settled_state, start_levels, tables)
+from jerkfree.kit import kit_liberty
+from jerkfree.views import liberty_read
 
 CASES = Path(__file__).parent / "cases" / "charz"
 VDD = 1.2
@@ -25,11 +28,16 @@ def recipe(**changes):
     return SimpleNamespace(**fields)
 
 
+NETLIST = CASES / "flop_nodes.spice"
+
+# nets of the netlist case that no source drives, counted here apart from the characteriser
+UNDRIVEN = {"Q", "m1", "m2", "m3", "m1n", "m2n", "m3n", "q1", "q2", "q3", "q1n", "q2n", "q3n", "c1n", "c2n",
+            "c3n", "d1n", "d2n", "d3n", "m2_pu_1", "q_pd_1"}
+
+
 @pytest.fixture
-def flop(tmp_path):
-    netlist = tmp_path / "je_dfrtmr_1.spice"
-    netlist.write_text(".subckt je_dfrtmr_1 CLK D RESET_B Q VDD VSS\n.ends\n")
-    return make_flop("je_dfrtmr_1", recipe(), netlist, {"je_dfrtmr_1": 100.0})
+def flop():
+    return make_flop("je_dfrtmr_1", recipe(), NETLIST, {"je_dfrtmr_1": 100.0})
 
 
 def crossing(points, level):
@@ -60,16 +68,33 @@ def test_flop_from_layout_source(flop):
     ({"HOLDING_ONE": {"m{k}": 0, "m{k}n": 2, "q{k}": 1, "q{k}n": 0}}, "level 2"),
     ({"HOLDING_ONE": {"q{k}": 1, "q{k}n": 0}}, "have no level"),
 ])
-def test_garbled_flop_description_fails(tmp_path, changes, message):
-    netlist = tmp_path / "je_dfrtmr_1.spice"
-    netlist.write_text(".subckt je_dfrtmr_1 CLK D RESET_B Q VDD VSS\n.ends\n")
+def test_garbled_flop_description_fails(changes, message):
     with pytest.raises(CharzError, match=message):
-        make_flop("je_dfrtmr_1", recipe(**changes), netlist, {"je_dfrtmr_1": 100.0})
+        make_flop("je_dfrtmr_1", recipe(**changes), NETLIST, {"je_dfrtmr_1": 100.0})
 
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(CharzError, match="does not exist"):
         make_flop("je_dfrtmr_1", recipe(), tmp_path / "none.spice", {"je_dfrtmr_1": 100.0})
+
+
+def test_every_undriven_net_is_a_node(flop):
+    assert set(flop.nodes) == UNDRIVEN
+    assert len(flop.nodes) == len(UNDRIVEN)
+    assert flop.probe("Q") == "q" and flop.probe("m2_pu_1") == "xcell.m2_pu_1"
+
+
+@pytest.mark.parametrize("change, message", [
+    (("C8 q3n RESET_B 1f", "L8 q3n RESET_B 1n"), "not an element"),
+    (("X4 Q q1n q_pd_1 VSS", "X4 Q q1n q_pd_1"), "not an element"),
+    ((".ends je_dfrtmr_1", ""), "no complete .subckt"),
+    (("C5 q3 VSS 1f", "C5 q3x VSS 1f"), "storage nodes q3 are not nets"),
+])
+def test_garbled_netlist_fails(tmp_path, change, message):
+    netlist = tmp_path / "je_dfrtmr_1.spice"
+    netlist.write_text(NETLIST.read_text().replace(*change))
+    with pytest.raises(CharzError, match=message):
+        make_flop("je_dfrtmr_1", recipe(), netlist, {"je_dfrtmr_1": 100.0})
 
 
 # -----------------------------------------------------------------------------
@@ -188,14 +213,105 @@ def test_every_flop_table_is_planned(flop):
 
 
 # -----------------------------------------------------------------------------
+# Start state
+# -----------------------------------------------------------------------------
+
+def state(flop, q=1, **changes):
+    found = {node: 0.3 for node in flop.nodes}
+    found.update({"Q": q * VDD, "q1": q * VDD, "q2": q * VDD, "q3": q * VDD})
+    found.update(changes)
+    return found
+
+
+def level_at(wave, time):
+    level, points = wave
+    value = level * VDD
+    for at, volts in points:
+        if at <= time:
+            value = volts
+    return value / VDD
+
+
+@pytest.mark.parametrize("kind, edge", [("setup_rising", "fall"), ("hold_rising", "rise"),
+                                        ("min_pulse_width", "fall"), ("recovery_rising", "rise")])
+def test_settling_run_resets_clocks_the_start_in_and_ends_at_the_probe_levels(flop, kind, edge):
+    pin = "CLK" if kind == "min_pulse_width" else "D" if kind.startswith(("setup", "hold")) else "RESET_B"
+    sample = scenario(flop, Table(pin, "CLK", kind, edge), 0.2, 0.0186, 0.0186, VDD)
+    waves = settle_waves(flop, sample.start, start_levels(sample), VDD)
+
+    # reset first, then D at the start value through one rising CLK edge
+    assert level_at(waves["RESET_B"], 0.1) == 0 and level_at(waves["RESET_B"], 1.0) == 1
+    rising = [at for (at, volts), (_, before) in zip(waves["CLK"][1][1::2], waves["CLK"][1][0::2])
+              if volts > before]
+    assert rising and level_at(waves["D"], rising[0]) == sample.start
+
+    # the probe's levels at the end, and CLK moved before D
+    for name, level in start_levels(sample):
+        assert level_at(waves[name], 10.0) == level
+    last_clock = max([at for at, _ in waves["CLK"][1]], default=0.0)
+    assert all(at > last_clock for at, _ in waves["D"][1][-2:]) or not waves["D"][1]
+
+
+def test_probe_deck_sets_every_node_of_the_netlist(flop, tmp_path):
+    sample = setup_scenario(flop)
+    path = probe_deck(tmp_path / "probe.sp", flop, SimpleNamespace(vdd=VDD, section="mos_tt", temp=25),
+                      [(sample, 0.5)], "case", state(flop, q=0))
+    line = next(text for text in path.read_text().splitlines() if text.startswith(".ic"))
+    nodes = {item.split("=")[0][2:-1] for item in line.split()[1:]}
+    assert len(nodes) == len(UNDRIVEN)
+    assert nodes == {"q"} | {f"xcell.{node}" for node in UNDRIVEN - {"Q"}}
+
+
+def test_start_state_with_a_node_left_out_fails(flop):
+    fewer = state(flop)
+    del fewer["m2_pu_1"]
+    with pytest.raises(CharzError, match=f"sets {len(UNDRIVEN) - 1} of the netlist's {len(UNDRIVEN)} nodes"):
+        initial_line(flop, fewer)
+    with pytest.raises(CharzError, match="xq unknown"):
+        initial_line(flop, {**state(flop), "xq": 0.0})
+
+
+def printed(flop, values):
+    lines = ["charz point settled"]
+    lines += [f"charz value node{number} {values[node]}" for number, node in enumerate(flop.nodes) if node in values]
+    return "\n".join(lines)
+
+
+def test_settled_state_is_read_back(flop):
+    found = settled_state(flop, printed(flop, state(flop, m2_pu_1=0.53)), "case", 1, VDD)
+    assert found["m2_pu_1"] == pytest.approx(0.53) and len(found) == len(UNDRIVEN)
+
+
+@pytest.mark.parametrize("node, volts", [("q2", VDD * (1 - LEVEL) - 1e-3), ("Q", 0.0)])
+def test_settling_run_that_misses_the_start_value_fails(flop, node, volts):
+    with pytest.raises(CharzError, match=f"{node} settles at"):
+        settled_state(flop, printed(flop, state(flop, **{node: volts})), "case", 1, VDD)
+
+
+def test_settling_run_with_a_node_missing_or_garbled_fails(flop):
+    fewer = state(flop)
+    del fewer["m1n"]
+    with pytest.raises(CharzError, match="no voltage printed for node m1n"):
+        settled_state(flop, printed(flop, fewer), "case", 1, VDD)
+    with pytest.raises(CharzError, match="is not a number"):
+        settled_state(flop, printed(flop, state(flop)).replace("node3 0.3", "node3 x"), "case", 1, VDD)
+    with pytest.raises(CharzError, match="printed no state"):
+        settled_state(flop, "", "case", 1, VDD)
+
+
+# -----------------------------------------------------------------------------
 # Committed values
 # -----------------------------------------------------------------------------
 
 def test_committed_values_are_read(tmp_path):
     found = committed(CASES / "flop_committed.lib", "je_dfrtmr_1")
-    assert found[("D", "CLK", "setup_rising", "rise")][1][2] == pytest.approx(0.2)
-    assert found[("D", "CLK", "hold_rising", "fall")][0][0] == pytest.approx(-0.0027)
-    assert found[("CLK", "CLK", "min_pulse_width", "fall")] == [[0.15, 0.6, 2.9]]
+    rows, columns, values = found[("D", "CLK", "setup_rising", "rise")]
+    assert rows == columns == (0.0186, 0.174, 0.3294, 0.51636, 1.263, 2.5074)
+    assert values[1][5] == pytest.approx(0.2)
+    assert found[("D", "CLK", "hold_rising", "fall")][2][0][0] == pytest.approx(-0.0027)
+    assert found[("CLK", "CLK", "min_pulse_width", "fall")][2] == [[0.15, 0.26, 0.35, 0.6, 1.4, 2.9]]
+
+    # a table whose index leaves out a point of the kit's gives no warm start
     assert ("RESET_B", "CLK", "removal_rising", "rise") not in found
 
 
@@ -204,19 +320,24 @@ def test_no_committed_file_or_cell_gives_no_values(tmp_path):
     assert committed(CASES / "flop_committed.lib", "je_other_1") == {}
 
 
+ROW = '"0.1, 0.12, 0.13, 0.15, 0.18, 0.2"'         # second row of the setup table of the case
+
+
 def test_garbled_committed_file_fails(tmp_path):
     broken = tmp_path / "broken.lib"
-    broken.write_text((CASES / "flop_committed.lib").read_text().replace('"0.1, 0.15, 0.2"', '"0.1, x, 0.2"'))
+    broken.write_text((CASES / "flop_committed.lib").read_text().replace(ROW, '"0.1, 0.12, x, 0.15, 0.18, 0.2"'))
     with pytest.raises(CharzError, match="'x' is not a number"):
         committed(broken, "je_dfrtmr_1")
 
 
 def test_committed_table_of_the_wrong_shape_fails(tmp_path):
     broken = tmp_path / "short.lib"
-    broken.write_text((CASES / "flop_committed.lib").read_text().replace('"0.1, 0.15, 0.2"', '"0.1, 0.15"'))
-    with pytest.raises(CharzError, match="expected 3 rows of 3"):
+    broken.write_text((CASES / "flop_committed.lib").read_text().replace(ROW, '"0.1, 0.12, 0.13, 0.15, 0.18"'))
+    with pytest.raises(CharzError, match="expected 6 rows of 6"):
         committed(broken, "je_dfrtmr_1")
 
 
-def test_constraint_index_is_the_kit_subset():
-    assert CONSTRAINT_INDEX == (0.0186, 0.51636, 2.5074)
+def test_constraint_index_is_the_kits():
+    library = liberty_read.read(kit_liberty("typ_1p20V_25C"), CharzError)
+    template = next(group for group in library.children("lu_table_template") if group.args == ("CONSTRAINT_4x4",))
+    assert CONSTRAINT_INDEX == tuple(float(value) for value in template.attribute("index_1").value[0].split(","))

@@ -106,3 +106,65 @@ def test_slow_copy_sets_the_setup(flop, corner, tmp_path, copy):
     path, values, delay = prober.run(sample, max(WINDOW * reference, MIN_WINDOW), "slow copy")
     assert delay and values["end_q"] > 0.9 * corner.vdd and values[f"end_q{copy}"] < 0.1 * corner.vdd, path
     assert not prober.probe(nominal.value, FAST, FAST, reference).passed
+
+
+# -----------------------------------------------------------------------------
+# Start state
+# -----------------------------------------------------------------------------
+
+class OperatingPointStart(Prober):
+    """Probes started as before the settling run: an operating point with .ic on the storage nodes alone."""
+
+    def write(self, path, runs, title):
+        super().write(path, runs, title)
+        sample = runs[0][0]
+        start = self.flop.initial(sample.start, self.corner.vdd, sample.clock_high)
+        path.write_text(re.sub(r"^\.ic .*$", start, path.read_text(), count=1, flags=re.MULTILINE))
+
+
+def fall_search(prober):
+    reference = prober.reference(FAST)
+    return search(lambda value: prober.probe(value, FAST, FAST, reference), guess=0.015), reference
+
+
+@pytest.mark.slow
+def test_clocked_start_and_operating_point_differ(flop, corner, tmp_path):
+    # D falling at the fastest transitions, typical corner: the case of the table re-simulated apart
+    table = Table("D", "CLK", "setup_rising", "fall")
+    clocked = Prober(flop, corner, table, tmp_path / "clocked")
+    operating = OperatingPointStart(flop, corner, table, tmp_path / "operating")
+    with ThreadPoolExecutor(2) as pool:
+        first, second = pool.submit(fall_search, clocked), pool.submit(fall_search, operating)
+        (clocked_result, reference), (operating_result, _) = first.result(), second.result()
+
+    state = next(iter(clocked.states.values()))
+    print(f"setup of D falling at {FAST} / {FAST} ns, {corner.name}: {clocked_result.value * 1e3:.2f} ps from the "
+          f"clocked start, {operating_result.value * 1e3:.2f} ps from the operating point; m2_pu_1 settles at "
+          f"{state['m2_pu_1']:.3f} V")
+    assert clocked_result.value > operating_result.value + resolution(operating_result.value)
+
+    # at the operating point's value the clocked start fails
+    sample = scenario(flop, table, operating_result.value, FAST, FAST, corner.vdd)
+    path, values, delay = clocked.run(sample, max(WINDOW * reference, MIN_WINDOW), "operating-point value")
+    print(f"at {operating_result.value * 1e3:.2f} ps from the clocked start: delay "
+          f"{delay * 1e12 if delay else float('nan'):.1f} ps against {reference * 1e3:.1f} ps, ends "
+          + " ".join(f"{name} {values[f'end_{name}']:.3f} V" for name in ["q", *flop.copies]))
+    assert not clocked.probe(operating_result.value, FAST, FAST, reference).passed, path
+
+
+# -----------------------------------------------------------------------------
+# Removal judged on the copies
+# -----------------------------------------------------------------------------
+
+@pytest.mark.slow
+def test_removal_that_flips_one_copy_under_a_steady_q_is_a_fail(flop, tmp_path):
+    # signoff's arcs item at this point judges Q alone and finds the cell working at -214 ps,
+    # where one copy has taken D although the vote holds Q low
+    slow = read_corners(ROOT / "signoff" / "jerkfree.limits.toml", ["slow_1p08V_125C"])[0]
+    prober = Prober(flop, slow, REMOVAL, tmp_path)
+    reference = prober.reference(0.39192)
+    sample = scenario(flop, REMOVAL, -0.214, 0.51636, 0.39192, slow.vdd)
+    path, values, _ = prober.run(sample, max(WINDOW * reference, MIN_WINDOW), "removal at -214 ps")
+    assert values["high_q"] < 0.1 * slow.vdd, path
+    assert max(values[f"high_{copy}"] for copy in flop.copies) > 0.9 * slow.vdd, path
+    assert not prober.probe(-0.214, 0.51636, 0.39192, reference).passed

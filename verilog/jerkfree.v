@@ -109,12 +109,12 @@ module je_dfrtmr_1 (Q, CLK, D, RESET_B);
   specify
     (posedge CLK => (Q +: D)) = (0.385279, 0.364181);
     (negedge RESET_B => (Q +: RESET_B)) = 0.177709;
-    $setuphold(posedge CLK, posedge D, 0.111287, -0.0546875, notifier);
-    $setuphold(posedge CLK, negedge D, 0.0137479, 0.0285749, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.116979, -0.0643421, notifier);
-    $width(posedge CLK, 0.147424, 0, notifier);
-    $width(negedge CLK, 0.156874, 0, notifier);
-    $width(negedge RESET_B, 0.122538, 0, notifier);
+    $setuphold(posedge CLK, posedge D, 0.111575, -0.05435, notifier);
+    $setuphold(posedge CLK, negedge D, 0.0290728, 0.03215, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.116631, -0.063406, notifier);
+    $width(posedge CLK, 0.149065, 0, notifier);
+    $width(negedge CLK, 0.156936, 0, notifier);
+    $width(negedge RESET_B, 0.120312, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -126,7 +126,7 @@ def write_times(path, outcomes, constraints=(), searches=()):
         for (result, _), (flop, corner, table, _) in zip(constraints, searches):
             if result is not None:
                 writer.writerow((corner.name, flop.name, "constraint", table.name, f"{result.seconds:.2f}",
-                                 result.probes + len(result.references), result.warm))
+                                 result.transients, result.warm))
 
 
 def _search(flop, corner, table, runs, warm, ngspice):

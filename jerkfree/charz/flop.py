@@ -27,6 +27,7 @@ class Flop:
     copies: tuple               # node of Q's polarity in each copy
     area: float
     netlist: Path
+    nodes: tuple = ()           # every net of the netlist that no source drives, Q among them
 
     def storage(self, level):
         """(node, level) of every storage node while the flop holds `level`."""
@@ -39,6 +40,55 @@ class Flop:
 
     def nodeset(self, level, vdd):
         return ".nodeset " + " ".join(f"v(xcell.{node})={vdd * value:g}" for node, value in self.storage(level))
+
+    def probe(self, node):
+        """Name of a node in a deck that instantiates the flop as xcell."""
+        return node.lower() if node in self.ports else f"xcell.{node}"
+
+
+# -----------------------------------------------------------------------------
+# Nets of the extracted netlist
+# -----------------------------------------------------------------------------
+
+TERMINALS = {"m": 4, "x": 4, "c": 2, "r": 2, "d": 2}
+
+
+def netlist_nodes(netlist, name, driven):
+    """Every net of subckt `name` that is not in `driven`, in order of first use."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharzError(f"{path}: extracted netlist of {name} does not exist")
+    lines = []
+    for raw in path.read_text().splitlines():
+        text = raw.strip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            lines.append(text)
+
+    found, inside = {}, False
+    for text in lines:
+        fields = text.split()
+        head = fields[0].lower()
+        if head == ".subckt":
+            inside = len(fields) > 1 and fields[1] == name
+            if inside:
+                for port in fields[2:]:
+                    found.setdefault(port, None)
+            continue
+        if head == ".ends":
+            if inside:
+                return tuple(node for node in found if node not in driven)
+            continue
+        if not inside:
+            continue
+        count = TERMINALS.get(head[0])
+        positional = [field for field in fields[1:] if "=" not in field]
+        if count is None or len(positional) < count + (head[0] in "mx"):
+            raise CharzError(f"{path}: '{text}' is not an element the characteriser reads")
+        for node in positional[:count]:
+            found.setdefault(node, None)
+    raise CharzError(f"{path}: no complete .subckt {name}")
 
 
 def _pin(text, source, what, invert):
@@ -97,8 +147,12 @@ def make_flop(name, recipe, netlist, areas, source="layout source"):
             raise CharzError(f"{source}: storage node '{node}' is not a net name")
     if name not in areas:
         raise CharzError(f"{name}: no MACRO in the LEF, so no area")
+    nodes = netlist_nodes(netlist, name, set(inputs) | set(SUPPLIES))
+    absent = sorted(node for node in levels if node not in nodes)
+    if absent:
+        raise CharzError(f"{netlist}: storage nodes {' '.join(absent)} are not nets of {name}")
     return Flop(name, ports, inputs, outputs[0], clock, data, clear, tuple(holding), frozenset(masters),
-                tuple(copies), areas[name], Path(netlist))
+                tuple(copies), areas[name], Path(netlist), nodes)
 
 
 def library_flop(name, cells_dir, netlists, areas):

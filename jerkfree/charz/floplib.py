@@ -12,7 +12,7 @@ from .liberty import _index, _table, number, templates
 from .tables import edge_sample, internal_energy, slowest
 
 CONSTRAINT_TEMPLATE = f"CONSTRAINT_{len(CONSTRAINT_INDEX)}x{len(CONSTRAINT_INDEX)}"
-PULSE_TEMPLATE      = f"mpw_CONSTRAINT_{len(CONSTRAINT_INDEX)}x1"
+PULSE_TEMPLATE      = f"mpw_CONSTRAINT_{len(CONSTRAINT_INDEX)}x{len(CONSTRAINT_INDEX)}"   # the kit's name
 PASSIVE_TEMPLATE    = f"passive_POWER_{len(PASSIVE_TRANSITIONS)}x1ds1"
 LEVEL = 0.1             # of VDD, Q's distance from its rail where it must hold
 
@@ -109,11 +109,13 @@ def _condition(levels):
     return "&".join(("" if level else "!") + name for name, level in levels)
 
 
-def _constraint(name, template, rows, pulse, indent):
+def _constraint(name, template, found, indent):
+    """A constraint table on its own index, which refinement may have made finer than the template's."""
     pad = " " * indent
-    lines = [f"{pad}{name} ({template}) {{", f"{pad}  index_1 ({_index(CONSTRAINT_INDEX)});"]
-    if not pulse:
-        lines.append(f"{pad}  index_2 ({_index(CONSTRAINT_INDEX)});")
+    rows = found.values
+    lines = [f"{pad}{name} ({template}) {{", f"{pad}  index_1 ({_index(found.rows)});"]
+    if not found.table.pulse:
+        lines.append(f"{pad}  index_2 ({_index(found.columns)});")
     lines.append(f"{pad}  values ( \\")
     for number_row, row in enumerate(rows):
         tail = ", \\" if number_row < len(rows) - 1 else " \\"
@@ -200,7 +202,7 @@ def flop_group(flop, results, index=INDEX):
                       f"        timing_type : {timing_type};"]
             for found in sorted(ours, key=lambda found: found.table.edge != "rise"):
                 template = PULSE_TEMPLATE if found.table.pulse else CONSTRAINT_TEMPLATE
-                lines += _constraint(f"{found.table.edge}_constraint", template, found.values, found.table.pulse, 8)
+                lines += _constraint(f"{found.table.edge}_constraint", template, found, 8)
             lines.append("      }")
 
         for state, q in states[pin]:

@@ -24,6 +24,16 @@ REFERENCE_MARGIN = 1.0  # ns, data edge ahead of the clock in a reference run
 REFERENCE_WINDOW = 1.5  # ns, after the last edge of a reference run
 TIMEOUT    = 600        # s, per probe
 
+# settling run ahead of the probes of a deck (ns): reset, one clock cycle that loads the start
+# value, then the probes' input levels, clock first
+SETTLE_RAMP    = 0.031  # the kit's fastest transition as a straight ramp
+SETTLE_RELEASE = 0.5    # RESET_B rises
+SETTLE_CAPTURE = 1.5    # CLK rises with D at the start value
+SETTLE_CLOSE   = 2.5    # CLK falls
+SETTLE_CLOCK   = 3.5    # CLK moves to its start level
+SETTLE_INPUTS  = 4.0    # D and RESET_B move to their start levels
+SETTLE_END     = 5.5    # every node is read
+
 
 @dataclass(frozen=True)
 class Table:
@@ -143,6 +153,92 @@ def scenario(flop, table, value, constrained, related, vdd):
 
 
 # -----------------------------------------------------------------------------
+# Start state
+# -----------------------------------------------------------------------------
+
+def start_levels(sample):
+    """(pin, level) of every input at the start of a probe, sorted by pin."""
+    return tuple(sorted((pin, level) for pin, (level, _) in sample.waves.items()))
+
+
+def settle_waves(flop, start, levels, vdd):
+    """Input waveforms (pin: (level at 0, [(ns, V)])) that reset the flop, clock `start` in and end at `levels`."""
+    levels = dict(levels)
+    half = SETTLE_RAMP / 2
+
+    def moves(first, changes):
+        points, level = [], first
+        for time, target in changes:
+            if target != level:
+                points += [(time - half, level * vdd), (time + half, target * vdd)]
+                level = target
+        return first, points
+
+    return {
+        flop.clear: moves(0, [(SETTLE_RELEASE, 1), (SETTLE_INPUTS, levels[flop.clear])]),
+        flop.clock: moves(0, [(SETTLE_CAPTURE, 1), (SETTLE_CLOSE, 0), (SETTLE_CLOCK, levels[flop.clock])]),
+        flop.data: moves(start, [(SETTLE_INPUTS, levels[flop.data])]),
+    }
+
+
+def settle_deck(path, flop, corner, start, levels, title):
+    """One transient from reset through a clock cycle to the start of a probe, printing every node."""
+    vdd = corner.vdd
+    stop = math.ceil(SETTLE_END / (STEP * 1e9)) * STEP * 1e9
+    waves = settle_waves(flop, start, levels, vdd)
+    lines = [
+        *_header(title, flop, corner, (flop.nodeset(0, vdd),)),
+        *[f"v{name.lower()} {name.lower()} 0 pwl({_pwl(level, points, vdd)})"
+          for name, (level, points) in waves.items()],
+        f"cload {flop.output.lower()} 0 {LOAD}p",
+        "",
+        "* analysis",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:g} {stop + 2 * STEP * 1e9:.6g}n",
+        *[f"meas tran node{number} find v({flop.probe(node)}) at={stop:.6g}n"
+          for number, node in enumerate(flop.nodes)],
+        'echo "charz point settled"',
+        *[f'echo "charz value node{number} $&node{number}"' for number in range(len(flop.nodes))],
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def settled_state(flop, text, source, start, vdd):
+    """{node: V} printed by a settling run, with Q and every copy at `start`."""
+    points = parse_points(text, source)
+    values = points.get(("point", "settled"))
+    if values is None or len(points) != 1:
+        raise CharzError(f"{source}: the settling run printed no state")
+    state = {}
+    for number, node in enumerate(flop.nodes):
+        if f"node{number}" not in values:
+            raise CharzError(f"{source}: no voltage printed for node {node}")
+        state[node] = values[f"node{number}"]
+    for node in (flop.output,) + flop.copies:
+        if abs(state[node] - start * vdd) > LEVEL * vdd:
+            raise CharzError(f"{source}: {node} settles at {state[node]:.3g} V, not at {start * vdd:g} V")
+    return state
+
+
+def initial_line(flop, state):
+    """.ic of every node that no source drives; a state that leaves one out is an error."""
+    missing = [node for node in flop.nodes if node not in state]
+    unknown = [node for node in state if node not in flop.nodes]
+    if missing or unknown:
+        raise CharzError(f"{flop.name}: the start state sets {len(state) - len(unknown)} of the netlist's "
+                         f"{len(flop.nodes)} nodes ({' '.join(missing or unknown)} "
+                         f"{'missing' if missing else 'unknown'})")
+    return ".ic " + " ".join(f"v({flop.probe(node)})={state[node]:.6g}" for node in flop.nodes)
+
+
+# -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
 
@@ -154,22 +250,22 @@ def _pwl(level, points, vdd):
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in text)
 
 
-def probe_deck(path, flop, corner, runs, title):
-    """Probes of one table in one deck, each a transient from its own operating point.
+def probe_deck(path, flop, corner, runs, title, state):
+    """Probes of one table in one deck, each a transient from the settled state.
 
     runs: (scenario, window) pairs, the window (ns) following the end of the last input edge.
-    Every run starts from the same stored state, which the deck's .ic sets. Each run resets the
+    state: {node: V} of every node at the start, which the deck's .ic sets. Each run resets the
     circuit before its sources are altered, so it starts as it would in a deck of its own.
     """
     vdd = corner.vdd
     first = runs[0][0]
-    if any((sample.start, sample.clock_high) != (first.start, first.clock_high) for sample, _ in runs):
+    if any((sample.start, start_levels(sample)) != (first.start, start_levels(first)) for sample, _ in runs):
         raise CharzError(f"{path}: probes of one deck must start from one state")
     crossing = vdd / 2
     watched = (flop.output.lower(),) + tuple(f"xcell.{node}" for node in flop.copies)
     names = ["q"] + list(flop.copies)
     lines = [
-        *_header(title, flop, corner, (flop.initial(first.start, vdd, first.clock_high),)),
+        *_header(title, flop, corner, (initial_line(flop, state),)),
         *[f"v{name.lower()} {name.lower()} 0 pwl({_pwl(first.waves[name][0], [], vdd)})"
           for name in flop.inputs],
         f"cload {flop.output.lower()} 0 {LOAD}p",
@@ -283,14 +379,34 @@ class Prober:
     folder: Path
     ngspice: str = "ngspice"
     count: itertools.count = field(default_factory=itertools.count, init=False)
+    states: dict = field(default_factory=dict, init=False)
 
     def __post_init__(self):
         self.folder = Path(self.folder)
 
+    def start_state(self, sample):
+        """{node: V} at the start of a probe, from one settling run for each start state."""
+        key = (sample.start, start_levels(sample))
+        if key not in self.states:
+            name = f"settle_q{sample.start}_" + "_".join(f"{pin}{level}" for pin, level in key[1])
+            path = self.folder / name / "settle.sp"
+            title = f"{self.flop.name} settled with Q at {sample.start}, " + \
+                    " ".join(f"{pin}={level}" for pin, level in key[1]) + f", {self.corner.name}"
+            settle_deck(path, self.flop, self.corner, sample.start, key[1], title)
+            stdout, stderr = run_ngspice(path, self.ngspice, TIMEOUT, CharzError)
+            reported = failures(stdout, stderr)
+            if reported:
+                raise CharzError(f"{path}: ngspice reported '{reported[0]}'")
+            self.states[key] = settled_state(self.flop, stdout, path, sample.start, self.corner.vdd)
+        return self.states[key]
+
+    def write(self, path, runs, title):
+        probe_deck(path, self.flop, self.corner, runs, title, self.start_state(runs[0][0]))
+
     def runs(self, runs, title):
         """(values, delay) of each (scenario, window), all in one deck."""
         path = self.folder / f"probe{next(self.count)}" / "probe.sp"
-        probe_deck(path, self.flop, self.corner, runs, title)
+        self.write(path, runs, title)
         stdout, stderr = run_ngspice(path, self.ngspice, TIMEOUT, CharzError)
         reported = [line for line in failures(stdout, stderr) if "delay" not in line]
         if reported:
