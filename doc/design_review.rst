@@ -402,7 +402,7 @@ each one.
      - Constraint tables start 4 x 4 on the kit's index (0.0186, 0.51636, 1.263 and 2.5074 ns) and
        pulse widths 1 x 4. The centre of every grid cell and the midpoint of every cell edge are
        probed at the interpolated value plus the larger of 5 % and 2 ps. On the kit's index alone 6
-       of 18 tables failed a centre, and centres alone missed edges that were up to 16 ps
+       of 18 tables failed a centre, and centres alone missed edges that were up to 18 ps
        optimistic, so a failing midpoint splits its cell, up to 12 points an axis, and a table that
        still fails stops the build with its table, corner and point (jerkfree characterisation and
        models, section 3.3).
