@@ -378,10 +378,10 @@ findings of the review of that change are listed below with the test or run that
 6. Findings of the review of steps 4b to 6
 ==========================================
 
-The library of steps 4b to 6 was used as a block designer would use it, in a routed block and in
-re-simulations of the constraint tables of je_dfrtmr_1 on and between grid points, and the revised
-architecture was reviewed again. The findings are listed below with the test or run that covers
-each one.
+DR-26 to DR-28 are faults of the library of steps 4b to 6 in use: a block routed outside the project
+with every library cell, and re-simulations of the constraint tables of je_dfrtmr_1 on and between
+grid points. DR-29 to DR-32 are faults of the revised architecture, as listed in the design review
+of the plan of record (fourth turn). Each is listed below with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1

@@ -277,6 +277,8 @@ def parse_subckts(text, source="<netlist>"):
         elif letter == "c":
             if count < 3 or len(fields) < 4:
                 raise NetlistError(source, number, "too few fields for a capacitor (name node node value)")
+            current.key(fields[1])
+            current.key(fields[2])
         else:
             raise NetlistError(source, number, f"unknown element letter '{fields[0][0]}' in {fields[0]}")
 

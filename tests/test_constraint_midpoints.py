@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from jerkfree.charz.constraints import (CONSTRAINT_INDEX, MARGIN_FLOOR, MARGIN_SHARE, MAX_POINTS, failing_midpoints,
+from jerkfree.charz.constraints import (CONSTRAINT_INDEX, MARGIN_FLOOR, MARGIN_SHARE, MAX_POINTS, failing,
                                         margin, midpoints, refined, solve_table)
 from jerkfree.charz.corners import CharzError
 from jerkfree.charz.floplib import _constraint, flop_templates
@@ -113,8 +113,8 @@ def test_midpoint_just_inside_the_margin_passes(table):
     limits = {(point.constrained, point.related): point.value - 1e-6
               for point in midpoints(table, INDEX, INDEX, False)}
     prober = Boundary(lambda constrained, related: limits[(constrained, related)])
-    found, failed = failing_midpoints(prober, SETUP, table, INDEX, INDEX, references())
-    assert len(found) == 33 and not failed and len(prober.seen) == 33
+    found = midpoints(table, INDEX, INDEX, False)
+    assert len(found) == 33 and not failing(prober, found, references()) and len(prober.seen) == 33
 
 
 @pytest.mark.parametrize("table", [TABLE, [[-value for value in row] for row in TABLE]])
@@ -123,8 +123,7 @@ def test_midpoint_just_past_the_margin_fails(table, which):
     late = kind(midpoints(table, INDEX, INDEX, False), which)[5]
     prober = Boundary(lambda constrained, related: late.value + 1e-6
                       if (constrained, related) == (late.constrained, late.related) else -1.0)
-    _, failed = failing_midpoints(prober, SETUP, table, INDEX, INDEX, references())
-    assert failed == [late]
+    assert failing(prober, midpoints(table, INDEX, INDEX, False), references()) == [late]
 
 
 def test_failed_edge_splits_its_axis_and_a_lone_centre_both():

@@ -85,9 +85,9 @@ def test_every_undriven_net_is_a_node(flop):
 
 
 @pytest.mark.parametrize("change, message", [
-    (("C8 q3n RESET_B 1f", "L8 q3n RESET_B 1n"), "not an element"),
-    (("X4 Q q1n q_pd_1 VSS", "X4 Q q1n q_pd_1"), "not an element"),
-    ((".ends je_dfrtmr_1", ""), "no complete .subckt"),
+    (("C8 q3n RESET_B 1f", "L8 q3n RESET_B 1n"), "unknown element letter 'L'"),
+    (("X4 Q q1n q_pd_1 VSS", "X4 Q q1n q_pd_1"), "too few fields for a transistor"),
+    ((".ends je_dfrtmr_1", ""), "has no .ends"),
     (("C5 q3 VSS 1f", "C5 q3x VSS 1f"), "storage nodes q3 are not nets"),
 ])
 def test_garbled_netlist_fails(tmp_path, change, message):

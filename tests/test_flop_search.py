@@ -12,7 +12,7 @@ import pytest
 from jerkfree.charz.cells import read_areas
 from jerkfree.charz.corners import read_corners
 from jerkfree.charz.flop import library_flop
-from jerkfree.charz.probes import MIN_WINDOW, WINDOW, Prober, Table, scenario
+from jerkfree.charz.probes import MIN_WINDOW, WINDOW, Prober, Table, judge, scenario
 from jerkfree.charz.search import resolution, search
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -149,7 +149,7 @@ def test_clocked_start_and_operating_point_differ(flop, corner, tmp_path):
     print(f"at {operating_result.value * 1e3:.2f} ps from the clocked start: delay "
           f"{delay * 1e12 if delay else float('nan'):.1f} ps against {reference * 1e3:.1f} ps, ends "
           + " ".join(f"{name} {values[f'end_{name}']:.3f} V" for name in ["q", *flop.copies]))
-    assert not clocked.probe(operating_result.value, FAST, FAST, reference).passed, path
+    assert not judge(sample, values, delay, reference, corner.vdd, ["q", *flop.copies], path).passed, path
 
 
 # -----------------------------------------------------------------------------
@@ -164,7 +164,7 @@ def test_removal_that_flips_one_copy_under_a_steady_q_is_a_fail(flop, tmp_path):
     prober = Prober(flop, slow, REMOVAL, tmp_path)
     reference = prober.reference(0.39192)
     sample = scenario(flop, REMOVAL, -0.214, 0.51636, 0.39192, slow.vdd)
-    path, values, _ = prober.run(sample, max(WINDOW * reference, MIN_WINDOW), "removal at -214 ps")
+    path, values, delay = prober.run(sample, max(WINDOW * reference, MIN_WINDOW), "removal at -214 ps")
     assert values["high_q"] < 0.1 * slow.vdd, path
     assert max(values[f"high_{copy}"] for copy in flop.copies) > 0.9 * slow.vdd, path
-    assert not prober.probe(-0.214, 0.51636, 0.39192, reference).passed
+    assert not judge(sample, values, delay, reference, slow.vdd, ["q", *flop.copies], path).passed, path

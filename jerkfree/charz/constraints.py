@@ -131,12 +131,11 @@ def midpoints(values, rows, columns, pulse):
     return found
 
 
-def failing_midpoints(prober, table, values, rows, columns, references):
-    """Every midpoint of one table, and those that fail their probe, all probed in one deck."""
-    found = midpoints(values, rows, columns, table.pulse)
+def failing(prober, points, references):
+    """The midpoints that fail their probe, all probed in one deck."""
     outcomes = prober.probes([(point.value, point.constrained, point.related, references[point.related])
-                              for point in found])
-    return found, [point for point, outcome in zip(found, outcomes) if not outcome.passed]
+                              for point in points])
+    return [point for point, outcome in zip(points, outcomes) if not outcome.passed]
 
 
 def refined(rows, columns, failed, pulse):
@@ -268,19 +267,17 @@ def solve_table(prober, table, warm=None, index=CONSTRAINT_INDEX, starts=None):
             known = dict(zip(pairs, outcomes))
 
         axes = ((0.0,), rows) if table.pulse else (rows, columns)
+
+        def place(point):
+            if table.pulse:
+                return 0, rows.index(point[0])
+            return rows.index(point[0]), columns.index(point[1])
+
         for point in points:
             if point in solved:
                 continue
-            constrained, related = point
-            place = (0, rows.index(constrained)) if table.pulse else (rows.index(constrained), columns.index(related))
-            by_place = {}
-            for (other_constrained, other_related), value in solved.items():
-                if table.pulse:
-                    by_place[(0, rows.index(other_constrained))] = value
-                else:
-                    by_place[(rows.index(other_constrained), columns.index(other_related))] = value
-            guess = extrapolate(by_place, place, axes)
-            reference = result.references[related]
+            guess = extrapolate({place(other): value for other, value in solved.items()}, place(point), axes)
+            reference = result.references[point[1]]
 
             def probe(value, point=point, reference=reference):
                 if (point, value) in known:
@@ -305,14 +302,13 @@ def solve_table(prober, table, warm=None, index=CONSTRAINT_INDEX, starts=None):
             log.info("%s %s %s: %d of %d committed points confirmed, so the table starts again on the kit's "
                      "index", corner.name, flop.name, table.name, result.warm, len(points))
             restart = solve_table(prober, table, None, index, committed_values)
-            restart.probes += result.probes
-            restart.midpoints += result.midpoints
+            restart.probes += result.probes + len(result.references)
             return restart
 
         # midpoints of the grid cells and their edges, on this index
         found = midpoints(values, rows, columns, table.pulse)
         ensure_references(point.related for point in found)
-        found, failed = failing_midpoints(prober, table, values, rows, columns, result.references)
+        failed = failing(prober, found, result.references)
         result.midpoints += len(found)
         if not failed:
             break

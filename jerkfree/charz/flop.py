@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..switchlevel import SwitchLevelError, read_netlist
 from .cells import SUPPLIES, read_ports
 from .corners import CharzError
 
@@ -50,45 +51,14 @@ class Flop:
 # Nets of the extracted netlist
 # -----------------------------------------------------------------------------
 
-TERMINALS = {"m": 4, "x": 4, "c": 2, "r": 2, "d": 2}
-
-
 def netlist_nodes(netlist, name, driven):
-    """Every net of subckt `name` that is not in `driven`, in order of first use."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise CharzError(f"{path}: extracted netlist of {name} does not exist")
-    lines = []
-    for raw in path.read_text().splitlines():
-        text = raw.strip()
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        elif text and not text.startswith("*"):
-            lines.append(text)
-
-    found, inside = {}, False
-    for text in lines:
-        fields = text.split()
-        head = fields[0].lower()
-        if head == ".subckt":
-            inside = len(fields) > 1 and fields[1] == name
-            if inside:
-                for port in fields[2:]:
-                    found.setdefault(port, None)
-            continue
-        if head == ".ends":
-            if inside:
-                return tuple(node for node in found if node not in driven)
-            continue
-        if not inside:
-            continue
-        count = TERMINALS.get(head[0])
-        positional = [field for field in fields[1:] if "=" not in field]
-        if count is None or len(positional) < count + (head[0] in "mx"):
-            raise CharzError(f"{path}: '{text}' is not an element the characteriser reads")
-        for node in positional[:count]:
-            found.setdefault(node, None)
-    raise CharzError(f"{path}: no complete .subckt {name}")
+    """Every net of subckt `name` that is not in `driven`, pins first and then in order of first use."""
+    try:
+        circuit = read_netlist(netlist, name)
+    except SwitchLevelError as error:
+        raise CharzError(str(error)) from None
+    driven = {net.lower() for net in driven}
+    return tuple(net for key, net in circuit.spelling.items() if key not in driven)
 
 
 def _pin(text, source, what, invert):
