@@ -21,7 +21,7 @@ VERILOG := build/verilog/jerkfree.v
 KITREF      := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_a21oi_1 sg13g2_xnor2_1
 KITREF_LIBS := $(CORNERS:%=build/kitref/lib/kitref_%.lib)
 
-.PHONY: all install layout lef liberty verilog kitref compare bench-charz views networks bench-networks truth \
+.PHONY: all install layout lef liberty verilog kitref compare bench-charz bench-step views networks bench-networks truth \
         spacing test unit layout-stack-trial clean
 
 all: install layout lef liberty verilog
@@ -90,6 +90,10 @@ compare: $(LIBS) $(KITREF_LIBS)
 # whole characterisation on every core and on two, for doc/characterisation.rst
 bench-charz: $(LIBS)
 	$(PYTHON) benchmarks/charz.py --out build/bench-charz
+
+# every delay and transition of the built Liberty against 1 ps runs, never run by CI
+bench-step: $(LIBS)
+	$(PYTHON) benchmarks/charz_step.py --out build/bench-step
 
 # Committed views are copied from build/ by hand and never by CI.
 views: all

@@ -8,10 +8,10 @@ from pathlib import Path
 import pytest
 
 from jerkfree.charz import CharzError, read_corners
-from jerkfree.charz.corners import INDEX
-from jerkfree.charz.__main__ import characterise
+from jerkfree.charz.corners import INDEX, Index
+from jerkfree.charz.__main__ import arc_points, characterise
 from jerkfree.charz.cells import kit_cell, make_cell, read_areas, read_ports
-from jerkfree.charz.decks import Deck
+from jerkfree.charz.decks import EDGE_STEPS, POINT_MEASURES, STEP, Deck, arc_deck
 from jerkfree.charz.run import check_points, parse_points, run_deck
 from jerkfree.charz.tables import Sample, arc_tables, internal_energy, slowest
 
@@ -156,10 +156,10 @@ def test_internal_energy_by_hand():
     assert leak == pytest.approx(2e-15 - 1.2e-15)
 
 
-def _values(final1, final2):
+def _values(final1, final2, step1=5e-12):
     return {"t1": 1e-9, "delay1": 1e-10, "transition1": 5e-11, "charge1": -1e-14, "final1": final1,
-            "start1": 0.0, "end1": 0.0, "t2": 1e-9, "delay2": 2e-10, "transition2": 6e-11, "charge2": -1e-15,
-            "final2": final2, "start2": 0.0, "end2": 0.0}
+            "start1": 0.0, "end1": 0.0, "step1": step1, "t2": 1e-9, "delay2": 2e-10, "transition2": 6e-11,
+            "charge2": -1e-15, "final2": final2, "start2": 0.0, "end2": 0.0, "step2": 5e-12}
 
 
 @pytest.mark.parametrize("final, settled", [(0.0239, True), (0.0241, False)])
@@ -194,6 +194,44 @@ def test_unsettled_output_fails(tmp_path):
     points[("point", "0", "3", "5")] = _values(0.03, 1.2)
     with pytest.raises(CharzError, match="not settled at the end of edge 1 of side state 0, row 3, column 5"):
         arc_tables(arc, points, 1.2, "deck")
+
+
+# a 50 ps transition spans five steps of 10 ps, and not of 10.01 ps
+@pytest.mark.parametrize("step, resolved", [(10e-12, True), (10.01e-12, False)])
+def test_transition_must_span_five_steps(tmp_path, step, resolved):
+    arc = nand(tmp_path).arcs()[0]
+    points = {("point", "0", str(row), str(col)): _values(0.0, 1.2) for row in range(7) for col in range(8)}
+    points[("point", "0", "2", "4")] = _values(0.0, 1.2, step)
+    if resolved:
+        arc_tables(arc, points, 1.2, "deck")
+    else:
+        with pytest.raises(CharzError, match="50 ps spans fewer than 5 steps of 10 ps at edge 1 of side state 0, "
+                                             "row 2, column 4"):
+            arc_tables(arc, points, 1.2, "deck")
+
+
+def test_light_load_edge_is_run_again_at_a_finer_step(tmp_path):
+    # a NAND into 1 fF switches in a few tens of ps, into 0.3 pF in over 1 ns
+    cell = nand(tmp_path)
+    arc = cell.arcs()[0]
+    corner = read_corners(LIMITS, ["typ_1p20V_25C"])[0]
+    index = Index((0.0186, 0.0966), (0.001, 0.3))
+    deck = arc_deck(tmp_path / "run", cell, corner, arc, STEP, index)
+    outcome = run_deck(deck, arc_points(arc, index), POINT_MEASURES)
+    assert not outcome.error, outcome.error
+    for number in ("1", "2"):
+        light, heavy = outcome.points[("point", "0", "0", "0")], outcome.points[("point", "0", "0", "1")]
+        assert light["transition" + number] < EDGE_STEPS * STEP
+        assert light["step" + number] < STEP
+        assert light["transition" + number] >= EDGE_STEPS * light["step" + number]
+        assert heavy["step" + number] == pytest.approx(STEP)
+    arc_tables(arc, outcome.points, corner.vdd, deck.path, index)
+
+
+def test_edge_still_too_fast_after_the_last_rerun_fails():
+    with pytest.raises(CharzError, match="spans fewer than 5 steps at edge 2 of side state 1, row 3, column 5, "
+                                         "after 3 finer runs"):
+        parse_points("charz point 1 3 5\ncharz unresolved 1 3 5 2\n", "log")
 
 
 # -----------------------------------------------------------------------------

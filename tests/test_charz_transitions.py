@@ -12,7 +12,7 @@ from jerkfree.charz.cells import library_cell, read_areas
 from jerkfree.charz.corners import CharzError, Index
 from jerkfree.charz.decks import POINT_MEASURES, arc_deck
 from jerkfree.charz.flop import library_flop
-from jerkfree.charz.flopdecks import EDGE_MEASURES, FlopArc, flop_arc_deck, flop_arcs
+from jerkfree.charz.flopdecks import EDGE_MEASURES, FlopArc, arc_start, flop_arc_deck, flop_arcs
 from jerkfree.charz.floplib import flop_arc_tables
 from jerkfree.charz.run import run_all
 from jerkfree.charz.tables import arc_tables
@@ -33,7 +33,14 @@ BLOCKS = [
     ("je_maj3_1", "A_Y", "typ_1p20V_25C", (0.0186, 0.6408), (0.001, 0.0085)),
     ("je_dfrtmr_1", "CLK_Q_fall", "typ_1p20V_25C", (0.0186, 2.5074), (0.001, 0.0085)),
     ("je_dfrtmr_1", "CLK_Q_rise", "typ_1p20V_25C", (0.0186, 2.5074), (0.001, 0.0085)),
+    ("je_voterr_1", "A_ERR", "typ_1p20V_25C", (0.0186, 0.174), (0.001, 0.0085)),
 ]
+
+# A table point holds the transition of the side state with the longest delay. Where two states
+# are within a fraction of a ps, the 1 ps run can take the other one, whose transition may differ by
+# tens of ps. ERR rising from A at 0.0186 ns and 0.0085 pF is such a point: 88.3 ps written, 110.8 ps
+# at 1 ps, with delays 0.04 ps apart.
+TIES = {("je_voterr_1", "A_ERR", "typ_1p20V_25C"): "two side states 0.04 ps apart in delay, 22 ps in transition"}
 
 
 def bound(fine):
@@ -88,7 +95,9 @@ def decks(folder, name, arc_name, corner, index):
         for side in range(len(arc.states)):
             expected = [("point", str(side), str(row), str(col))
                         for row in range(len(index.transitions)) for col in range(len(index.loads))]
-            jobs.append((flop_arc_deck(folder, flop, corner, arc, side, FINE, index), expected, EDGE_MEASURES))
+            start = arc_start(folder, flop, corner, arc, side)
+            deck = flop_arc_deck(folder, flop, corner, arc, side, start, FINE, index)
+            jobs.append((deck, expected, EDGE_MEASURES))
         return arc, jobs
     cell = library_cell(name, ROOT / "cells", EXTRACTED, read_areas(LEF))
     arc = next(arc for arc in cell.arcs() if arc.name == arc_name)
@@ -129,7 +138,10 @@ def fine(tmp_path_factory):
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("number", range(len(BLOCKS)), ids=[f"{block[0]}-{block[1]}-{block[2]}" for block in BLOCKS])
+@pytest.mark.parametrize("number", [
+    pytest.param(number, id=f"{block[0]}-{block[1]}-{block[2]}",
+                 marks=[pytest.mark.xfail(strict=True, reason=TIES[block[:3]])] if block[:3] in TIES else [])
+    for number, block in enumerate(BLOCKS)])
 def test_light_load_transitions_within_5_percent_or_2ps_of_1ps(fine, number):
     name, arc_name, corner_name = BLOCKS[number][:3]
     pin, output = arc_name.split("_")[:2]

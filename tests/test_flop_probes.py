@@ -9,7 +9,9 @@ import pytest
 
 from jerkfree.charz.constraints import CONSTRAINT_INDEX, committed
 from jerkfree.charz.corners import CharzError
+from jerkfree.charz import flopdecks
 from jerkfree.charz.flop import make_flop
+from jerkfree.charz.flopdecks import arc_start, flop_arc_deck, flop_arcs
 from jerkfree.charz.probes import (LEVEL, PUSH_OUT, Table, initial_line, judge, probe_deck, pulse_points, ramp,
                                    scenario, settle_waves, settled_state, start_levels, tables)
 from jerkfree.kit import kit_liberty
@@ -260,6 +262,35 @@ def test_probe_deck_sets_every_node_of_the_netlist(flop, tmp_path):
     nodes = {item.split("=")[0][2:-1] for item in line.split()[1:]}
     assert len(nodes) == len(UNDRIVEN)
     assert nodes == {"q"} | {f"xcell.{node}" for node in UNDRIVEN - {"Q"}}
+
+
+# Q before the edge and the input levels of each arc's settling run, side state by side state
+ARC_STARTS = {
+    "CLK_Q_rise": [(0, {"CLK": 0, "D": 1, "RESET_B": 1})],
+    "CLK_Q_fall": [(1, {"CLK": 0, "D": 0, "RESET_B": 1})],
+    "RESET_B_Q_fall": [(1, {"CLK": 0, "D": 0, "RESET_B": 1}), (1, {"CLK": 0, "D": 1, "RESET_B": 1}),
+                       (1, {"CLK": 1, "D": 0, "RESET_B": 1}), (1, {"CLK": 1, "D": 1, "RESET_B": 1})],
+}
+
+
+def test_arc_decks_start_from_the_settled_state_of_each_side_state(flop, tmp_path, monkeypatch):
+    settled = []
+
+    def fake_settle(path, flop, corner, start, levels, ngspice="ngspice"):
+        settled.append((start, dict(levels)))
+        return state(flop, q=start)
+
+    monkeypatch.setattr(flopdecks, "settle", fake_settle)
+    corner = SimpleNamespace(name="typ_1p20V_25C", vdd=VDD, section="mos_tt", temp=25)
+    for arc in flop_arcs(flop):
+        settled.clear()
+        for side in range(len(arc.states)):
+            start = arc_start(tmp_path, flop, corner, arc, side)
+            deck = flop_arc_deck(tmp_path, flop, corner, arc, side, start)
+            line = next(text for text in deck.path.read_text().splitlines() if text.startswith(".ic"))
+            assert {item.split("=")[0][2:-1] for item in line.split()[1:]} == \
+                {"q"} | {f"xcell.{node}" for node in UNDRIVEN - {"Q"}}
+        assert settled == ARC_STARTS[arc.name]
 
 
 def test_start_state_with_a_node_left_out_fails(flop):

@@ -16,9 +16,9 @@ module je_maji3_fac_1 (Y, A, B, C);
   assign Y = ~((A & B) | (B & C) | (A & C));
 
   specify
-    (A -=> Y) = (0.113347, 0.0968904);
-    (B -=> Y) = (0.1231, 0.103656);
-    (C -=> Y) = (0.121609, 0.104123);
+    (A -=> Y) = (0.113345, 0.0969574);
+    (B -=> Y) = (0.1231, 0.103747);
+    (C -=> Y) = (0.121609, 0.104165);
   endspecify
 endmodule
 `endcelldefine
@@ -32,9 +32,9 @@ module je_maji3_facpd_1 (Y, A, B, C);
   assign Y = ~((A & B) | (B & C) | (A & C));
 
   specify
-    (A -=> Y) = (0.19612, 0.117766);
-    (B -=> Y) = (0.17427, 0.111323);
-    (C -=> Y) = (0.208027, 0.121038);
+    (A -=> Y) = (0.19612, 0.117709);
+    (B -=> Y) = (0.17427, 0.111482);
+    (C -=> Y) = (0.208027, 0.120844);
   endspecify
 endmodule
 `endcelldefine
@@ -64,9 +64,9 @@ module je_maj3_1 (Y, A, B, C);
   assign Y = (A & B) | (B & C) | (A & C);
 
   specify
-    (A +=> Y) = (0.115216, 0.143871);
-    (B +=> Y) = (0.120843, 0.155658);
-    (C +=> Y) = (0.12126, 0.153681);
+    (A +=> Y) = (0.115144, 0.143824);
+    (B +=> Y) = (0.120765, 0.155621);
+    (C +=> Y) = (0.121147, 0.153612);
   endspecify
 endmodule
 `endcelldefine
@@ -81,12 +81,12 @@ module je_voterr_1 (Y, ERR, A, B, C);
   assign ERR = (A ^ B) | (B ^ C);
 
   specify
-    (A +=> Y) = (0.140537, 0.158872);
-    (B +=> Y) = (0.143646, 0.169533);
-    (C +=> Y) = (0.147662, 0.17162);
-    (A => ERR) = (0.139637, 0.186377);
-    (B => ERR) = (0.144552, 0.200789);
-    (C => ERR) = (0.151324, 0.20699);
+    (A +=> Y) = (0.140492, 0.158859);
+    (B +=> Y) = (0.143563, 0.169523);
+    (C +=> Y) = (0.147546, 0.171555);
+    (A => ERR) = (0.139664, 0.186346);
+    (B => ERR) = (0.144552, 0.20077);
+    (C => ERR) = (0.151324, 0.206794);
   endspecify
 endmodule
 `endcelldefine
@@ -107,8 +107,8 @@ module je_dfrtmr_1 (Q, CLK, D, RESET_B);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.385279, 0.364181);
-    (negedge RESET_B => (Q +: RESET_B)) = 0.177709;
+    (posedge CLK => (Q +: D)) = (0.386734, 0.360855);
+    (negedge RESET_B => (Q +: RESET_B)) = 0.174126;
     $setuphold(posedge CLK, posedge D, 0.111575, -0.05435, notifier);
     $setuphold(posedge CLK, negedge D, 0.0290728, 0.03215, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.116631, -0.063406, notifier);

@@ -17,8 +17,8 @@ from .constraints import characterise_table, committed
 from .corners import INDEX, CharzError, read_corners
 from .decks import POINT_MEASURES, PIN_MEASURES, STEP, arc_deck, leakage_deck, pins_deck
 from .flop import is_flop, library_flop
-from .flopdecks import (EDGE_MEASURES, LEAKAGE_MEASURES, PASSIVE_MEASURES, PASSIVE_TRANSITIONS, flop_arc_deck,
-                        flop_arcs, flop_leakage_deck, leakage_states, passive_deck, passives)
+from .flopdecks import (EDGE_MEASURES, LEAKAGE_MEASURES, PASSIVE_MEASURES, PASSIVE_TRANSITIONS, arc_start,
+                        flop_arc_deck, flop_arcs, flop_leakage_deck, leakage_states, passive_deck, passives)
 from .floplib import FlopResults, flop_arc_tables, flop_group, flop_leakages, flop_templates, passive_energies
 from .liberty import cell_group, library_text
 from .probes import tables as constraint_tables
@@ -60,14 +60,16 @@ def plan(cells, corners, runs, step=STEP, index=INDEX):
     return sorted(jobs, key=lambda job: -len(job[1]))
 
 
-def plan_flop(flop, corner, runs, step=STEP, index=INDEX):
+def plan_flop(flop, corner, runs, step=STEP, index=INDEX, ngspice="ngspice"):
     folder = Path(runs) / corner.name / flop.name
     cells = [(row, col) for row in range(len(index.transitions)) for col in range(len(index.loads))]
+    sides = [(arc, side) for arc in flop_arcs(flop) for side in range(len(arc.states))]
+    with ThreadPoolExecutor(max_workers=min(len(sides), len(os.sched_getaffinity(0)))) as pool:
+        starts = list(pool.map(lambda pair: arc_start(folder, flop, corner, *pair, ngspice), sides))
     jobs = []
-    for arc in flop_arcs(flop):
-        for side in range(len(arc.states)):
-            expected = [("point", str(side), str(row), str(col)) for row, col in cells]
-            jobs.append((flop_arc_deck(folder, flop, corner, arc, side, step, index), expected, EDGE_MEASURES))
+    for (arc, side), start in zip(sides, starts):
+        expected = [("point", str(side), str(row), str(col)) for row, col in cells]
+        jobs.append((flop_arc_deck(folder, flop, corner, arc, side, start, step, index), expected, EDGE_MEASURES))
     for passive in passives(flop):
         expected = [("point", str(row)) for row in range(len(PASSIVE_TRANSITIONS))]
         jobs.append((passive_deck(folder, flop, corner, passive, step), expected, PASSIVE_MEASURES))
@@ -148,7 +150,7 @@ def characterise(cells, corners, library, out, runs, workers=None, step=STEP, ng
     jobs = plan(cells, corners, runs, step, index)
     for corner in corners:
         for flop in flops:
-            jobs += plan_flop(flop, corner, runs, step, index)
+            jobs += plan_flop(flop, corner, runs, step, index, ngspice)
     searches = []
     for corner in corners:
         for flop in flops:

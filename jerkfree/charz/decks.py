@@ -9,17 +9,19 @@ from ..kit import model_library
 from .corners import INDEX, SLEW_SHARE, CharzError
 
 STEP       = 20e-12     # s, largest time step of a transient
+EDGE_STEPS = 5          # least steps across an output transition (20 to 80 %)
 START      = 50e-12     # s, first input edge
 SETTLE     = 0.2e-9     # s, first settling window after an edge, unloaded
 SETTLE_PER = 10e-9      # s per pF of load, first settling window after an edge
 SETTLED    = 0.02       # of VDD, largest distance of the output from its rail at the end of a window
 RETRIES    = 5          # doublings of a window that leaves the output short of its rail
+RERUNS     = 3          # finer runs of an edge whose transition spans too few steps
 PIN_TRANSITION = 0.0966     # ns, input edge of the capacitance runs
 PIN_SETTLE = 1e-9       # s, after each edge of a capacitance run
 
 # measures printed at every table point of an arc deck, for the rising (1) and falling (2) input
 POINT_MEASURES = tuple(f"{name}{number}" for number in (1, 2)
-                       for name in ("t", "delay", "transition", "charge", "final", "start", "end"))
+                       for name in ("t", "delay", "transition", "charge", "final", "start", "end", "step"))
 PIN_MEASURES   = ("charge1", "charge2")
 
 
@@ -79,27 +81,48 @@ def _crossing(node, level, edge, delay=None):
 # -----------------------------------------------------------------------------
 
 def _edge(side, number, state, pin, output, input_edge, output_edge, vdd, step):
-    """One input edge from the operating point of its start, in a window doubled until the output settles."""
+    """One input edge from the operating point of its start, in a window doubled until the output settles.
+
+    An output transition that spans fewer than EDGE_STEPS steps is run again with the step set to the
+    transition divided by EDGE_STEPS + 1, because the crossings of a steep edge are interpolated
+    between a few points and come out several ps off. The one step to spare keeps the rerun from
+    falling short again, as the coarse run gives a transition up to about a fifth too long.
+    """
     level = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
     rail = vdd if output_edge == "rise" else 0.0
     crossings = (0.2 * vdd, 0.8 * vdd) if output_edge == "rise" else (0.8 * vdd, 0.2 * vdd)
     return [
         "    let tries = 0",
+        "    let reruns = 0",
+        f"    let step{number} = {step:g}",
         "    set settled = 0",
         "    while $settled = 0",
         f"      let window = settles[col] * stretch",
         f"      let t{number} = {START:g} + ramp + window",
-        f"      let tend = t{number} + {2 * step:g}",
+        f"      let tend = t{number} + 2 * step{number}",
         "      alterparam ramp = $&ramp",
         "      alterparam load = $&load",
         f"      alterparam level_from = {level[0]:g}",
         f"      alterparam level_to = {level[1]:g}",
         "      reset",
         *["      " + line for line in _levels(state, vdd)],
-        f"      tran {step:g} $&tend",
+        f"      tran $&step{number} $&tend",
         f"      meas tran final{number} find v({output}) at=$&t{number}",
         f"      if abs(final{number} - {rail:g}) < {SETTLED * vdd:g}",
-        "        set settled = 1",
+        f"        meas tran transition{number} trig {_crossing(output, crossings[0], output_edge)} "
+        f"targ {_crossing(output, crossings[1], output_edge)}",
+        f"        if transition{number} < {EDGE_STEPS} * step{number}",
+        f"          set finer = $&transition{number}",
+        "          destroy all",
+        f"          let step{number} = $finer / {EDGE_STEPS + 1}",
+        "          let reruns = reruns + 1",
+        f"          if reruns > {RERUNS}",
+        f'            echo "charz unresolved {side} $&row $&col {number}"',
+        "            quit",
+        "          end",
+        "        else",
+        "          set settled = 1",
+        "        end",
         "      else",
         "        destroy all",
         "        let stretch = stretch * 2",
@@ -112,13 +135,11 @@ def _edge(side, number, state, pin, output, input_edge, output_edge, vdd, step):
         "    end",
         f"    meas tran delay{number} trig {_crossing(pin, 0.5 * vdd, input_edge)} "
         f"targ {_crossing(output, 0.5 * vdd, output_edge)}",
-        f"    meas tran transition{number} trig {_crossing(output, crossings[0], output_edge)} "
-        f"targ {_crossing(output, crossings[1], output_edge)}",
         f"    meas tran charge{number} integ i(vvdd) from={START:g} to=$&t{number}",
         f"    meas tran start{number} find i(vvdd) at={START:g}",
         f"    meas tran end{number} find i(vvdd) at=$&t{number}",
         *[f'    echo "charz value {name}{number} $&{name}{number}"'
-          for name in ("t", "delay", "transition", "charge", "final", "start", "end")],
+          for name in ("t", "delay", "transition", "charge", "final", "start", "end", "step")],
         "    destroy all",
     ]
 

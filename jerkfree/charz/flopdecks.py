@@ -7,10 +7,11 @@ from pathlib import Path
 
 from .corners import INDEX, SLEW_SHARE
 from .decks import STEP, START, Deck, _edge, _header, _levels, sweep_points, sweep_vectors
+from .probes import initial_line, settle
 
 PASSIVE_TRANSITIONS = INDEX.transitions       # ns, index of the passive power tables
 PASSIVE_SETTLE = 1e-9                         # s, after the end of a passive edge
-EDGE_MEASURES = ("t1", "delay1", "transition1", "charge1", "final1", "start1", "end1")
+EDGE_MEASURES = ("t1", "delay1", "transition1", "charge1", "final1", "start1", "end1", "step1")
 PASSIVE_MEASURES = ("tend", "charge", "start", "end", "final")
 LEAKAGE_MEASURES = ("current", "level")
 
@@ -86,12 +87,20 @@ def _write(folder, name, lines):
 # Delay, transition and energy of one arc in one side state
 # -----------------------------------------------------------------------------
 
-def flop_arc_deck(folder, flop, corner, arc, side, step=STEP, index=INDEX):
+def arc_start(folder, flop, corner, arc, side, ngspice="ngspice"):
+    """.ic of every node in the state that a reset and a clock cycle leave before the arc's edge."""
+    levels = dict(arc.states[side])
+    levels[arc.pin] = 0 if arc.input_edge == "rise" else 1
+    state = settle(Path(folder) / f"{arc.name}_{side}" / "settle" / "settle.sp", flop, corner, arc.start,
+                   tuple(sorted(levels.items())), ngspice)
+    return initial_line(flop, state)
+
+
+def flop_arc_deck(folder, flop, corner, arc, side, start, step=STEP, index=INDEX):
+    """Every table point of one arc in one side state, each a transient from the .ic line `start`."""
     state = arc.states[side]
     vdd = corner.vdd
     pin, output = arc.pin.lower(), arc.output.lower()
-    before = 0 if arc.input_edge == "rise" else 1
-    start = flop.initial(arc.start, vdd, _clock_high(flop, state, arc.pin, before))
     title = f"{flop.name} {arc.pin} to {arc.output} {arc.output_edge}, side state {side}, {corner.name}"
     lines = _header(title, flop, corner, (start,))
     lines += [".param ramp=100p load=1f level_from=0 level_to=0",

@@ -227,6 +227,18 @@ def settled_state(flop, text, source, start, vdd):
     return state
 
 
+def settle(path, flop, corner, start, levels, ngspice="ngspice"):
+    """{node: V} after one settling run that leaves Q at `start` and the inputs at `levels`."""
+    title = (f"{flop.name} settled with Q at {start}, " + " ".join(f"{pin}={level}" for pin, level in levels)
+             + f", {corner.name}")
+    settle_deck(path, flop, corner, start, levels, title)
+    stdout, stderr = run_ngspice(path, ngspice, TIMEOUT, CharzError)
+    reported = failures(stdout, stderr)
+    if reported:
+        raise CharzError(f"{path}: ngspice reported '{reported[0]}'")
+    return settled_state(flop, stdout, path, start, corner.vdd)
+
+
 def initial_line(flop, state):
     """.ic of every node that no source drives; a state that leaves one out is an error."""
     missing = [node for node in flop.nodes if node not in state]
@@ -389,15 +401,8 @@ class Prober:
         key = (sample.start, start_levels(sample))
         if key not in self.states:
             name = f"settle_q{sample.start}_" + "_".join(f"{pin}{level}" for pin, level in key[1])
-            path = self.folder / name / "settle.sp"
-            title = f"{self.flop.name} settled with Q at {sample.start}, " + \
-                    " ".join(f"{pin}={level}" for pin, level in key[1]) + f", {self.corner.name}"
-            settle_deck(path, self.flop, self.corner, sample.start, key[1], title)
-            stdout, stderr = run_ngspice(path, self.ngspice, TIMEOUT, CharzError)
-            reported = failures(stdout, stderr)
-            if reported:
-                raise CharzError(f"{path}: ngspice reported '{reported[0]}'")
-            self.states[key] = settled_state(self.flop, stdout, path, sample.start, self.corner.vdd)
+            self.states[key] = settle(self.folder / name / "settle.sp", self.flop, self.corner, sample.start,
+                                      key[1], self.ngspice)
         return self.states[key]
 
     def write(self, path, runs, title):

@@ -12,14 +12,15 @@ from dataclasses import dataclass, field
 
 from ..kit import failures, run_ngspice
 from .corners import CharzError
+from .decks import EDGE_STEPS, RERUNS
 
 log = logging.getLogger("jerkfree.charz")
 
 TIMEOUT = 1800      # s, per deck
 
-MARKER    = re.compile(r"^charz (point|pin|vector) (.+)$")
-UNSETTLED = re.compile(r"^charz unsettled (\d+) (\d+) (\d+) (\d)$")
-VALUE     = re.compile(r"^charz value (\w+) ?(.*)$")
+MARKER     = re.compile(r"^charz (point|pin|vector) (.+)$")
+UNFINISHED = re.compile(r"^charz (unsettled|unresolved) (\d+) (\d+) (\d+) (\d)$")
+VALUE      = re.compile(r"^charz value (\w+) ?(.*)$")
 
 
 @dataclass
@@ -40,11 +41,14 @@ def parse_points(text, source):
     points, current = {}, None
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
-        unsettled = UNSETTLED.match(line)
-        if unsettled:
-            side, row, col, edge = unsettled.groups()
-            raise CharzError(f"{source}: output not settled at edge {edge} of side state {side}, row {row}, "
-                             f"column {col}, after the longest window")
+        unfinished = UNFINISHED.match(line)
+        if unfinished:
+            kind, side, row, col, edge = unfinished.groups()
+            place = f"edge {edge} of side state {side}, row {row}, column {col}"
+            if kind == "unsettled":
+                raise CharzError(f"{source}: output not settled at {place}, after the longest window")
+            raise CharzError(f"{source}: output transition spans fewer than {EDGE_STEPS} steps at {place}, "
+                             f"after {RERUNS} finer runs")
         marker = MARKER.match(line)
         if marker:
             current = (marker.group(1),) + tuple(marker.group(2).split())

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from .corners import INDEX, CharzError
-from .decks import SETTLED, START
+from .decks import EDGE_STEPS, SETTLED, START
 
 
 @dataclass(frozen=True)
@@ -48,9 +48,13 @@ def edge_sample(values, number, output_edge, load, vdd, state, source, place):
     rail = vdd if output_edge == "rise" else 0.0
     if abs(final - rail) > SETTLED * vdd:
         raise CharzError(f"{source}: output at {final:.4g} V, not settled at the end of {place}")
+    transition, step = values["transition" + number], values["step" + number]
+    if transition < EDGE_STEPS * step:
+        raise CharzError(f"{source}: transition of {transition * 1e12:.3g} ps spans fewer than {EDGE_STEPS} steps "
+                         f"of {step * 1e12:.3g} ps at {place}")
     energy = internal_energy(vdd, values["charge" + number], values["start" + number], values["end" + number],
                              values["t" + number] - START, load, output_edge == "rise")
-    return Sample(values["delay" + number] * 1e9, values["transition" + number] * 1e9, energy * 1e12, state)
+    return Sample(values["delay" + number] * 1e9, transition * 1e9, energy * 1e12, state)
 
 
 def arc_tables(arc, points, vdd, source, index=INDEX):
