@@ -88,11 +88,69 @@ was measured first, on je_maj3_1, A rising with B high and C low, tt, seven rows
 eight copies took 20.5 s and the 56 single transients 20.1 s. The single form was kept, because it
 costs the same and lets each load have its own window.
 
-The time step is the coarsest of 5, 10, 20 and 40 ps whose delays stay within 0.5 % of a 1 ps
-maximum-step run of the same arc. ``tests/test_charz_step.py`` runs the whole table of je_maj3_1
-from A to Y in one side state at tt at 1, 20 and 40 ps, and requires 20 ps within that bound and
-40 ps beyond it. Its last run gave 0.48 % at 20 ps and 0.89 % at 40 ps, so the step is
-20 ps.
+The largest time step is 20 ps, the coarsest of 5, 10, 20 and 40 ps whose delays stay within
+0.5 % of a 1 ps maximum-step run of the same arc. A steep output edge needs more than that,
+because its 20 and 80 % crossings are interpolated between the few points on it, and at 20 ps an
+edge of 25 to 50 ps comes out several ps long. Each edge therefore measures its transition at
+once, and an edge whose transition spans fewer than five steps is run again with the step set to
+a sixth of that transition. The sixth step is a spare, because the transition of the coarse
+run can be about a fifth too long. Every table point prints the step of its last run, and a
+transition shorter than five of its steps stops the build, as does an edge that is still too
+short after three finer runs. The CLK to Q and RESET_B to Q decks of je_dfrtmr_1 follow the same rule.
+
+``tests/test_charz_step.py`` runs the whole table of je_maj3_1 from A to Y in one side state at
+tt with 1, 20 and 40 ps as the largest step. It requires the delays at 20 ps within 0.5 % of the
+1 ps run and those at 40 ps beyond it, and every transition at 20 ps within 5 % or 2 ps of the
+1 ps run. Its run of 2026-12-21 on commit 22ff8f3 gave 0.475 % at 20 ps and 0.504 % at 40 ps, and
+a largest transition error of +1.89 ps (+1.83 %) at 1.263 ns and 0.0234 pF.
+``tests/test_charz_transitions.py`` compares light-load transitions of the built Liberty (0.001
+and 0.0085 pF) with 1 ps runs of the same points, on je_voterr_1 at both corners, je_maj3_1 and
+both CLK to Q arcs of je_dfrtmr_1.
+
+``make bench-step`` (``benchmarks/charz_step.py``) runs every arc of every cell at both corners
+with a 1 ps largest step and compares every delay and transition entry of the built Liberty with
+it, within 5 % or 2 ps. It is not run by CI. Its run of 2026-12-21 at 14:04 UTC on commit
+22ff8f3, on 8 workers, took 41 minutes and 252 core-minutes and gave the figures below. The
+largest error is that of the points within the bound, and the misses are listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 10 10 48
+
+   * - corner
+     - entry
+     - points
+     - misses
+     - largest error within the bound
+   * - typ_1p20V_25C
+     - delay
+     - 2,184
+     - 0
+     - +1.33 ps (+1.83 %), je_maji3_bdd_1 A to Y rising, 0.174 ns, 0.001 pF
+   * - typ_1p20V_25C
+     - transition
+     - 2,184
+     - 3
+     - +2.12 ps (+2.14 %), je_voterr_1 C to Y rising, 2.5074 ns, 0.0085 pF
+   * - slow_1p08V_125C
+     - delay
+     - 2,184
+     - 0
+     - -1.19 ps (-1.76 %), je_maji3_bdd_1 A to Y rising, 0.0186 ns, 0.001 pF
+   * - slow_1p08V_125C
+     - transition
+     - 2,184
+     - 1
+     - +1.94 ps (+1.88 %), je_maji3_facpd_1 B to Y falling, 0.3294 ns, 0.001 pF
+
+The four misses are je_voterr_1 ERR rising from A at 0.0186 ns and 0.0085 pF (typ, 88.31 ps
+against 110.77 ps), ERR falling from B at 0.3294 ns and 0.0234 pF (slow, 170.09 ps against
+390.57 ps), and je_maji3_facpd_1 Y rising from B at 0.0186 ns and 0.0085 pF and at 0.174 ns and
+0.001 pF (typ, 159.57 ps against 147.67 ps and 70.93 ps against 87.02 ps). At each, two side
+states lie within 0.7 ps in delay, the 1 ps run takes the other one as the slowest, and its
+transition differs (section 9). The first is a listed miss of ``tests/test_charz_transitions.py``.
+Note that delays stay within 2 ps everywhere but not within 0.5 % of the 1 ps run at the lightest
+loads, because the 20 ps step was chosen on one table.
 
 
 3. Flip-flop
@@ -137,9 +195,12 @@ that of CLK) and ``mpw_CONSTRAINT_4x4`` (pulse widths, by the transition of the 
 table whose interpolation is optimistic between its points is refined, as described in section
 3.3, and then carries its own ``index_1`` and ``index_2``.
 
-The delay, energy and leakage runs start from a ``.ic`` on the slave nodes of all three copies,
-and on the master nodes as well when CLK starts high, because the master is then closed. Probes
-start from the state that clocking leaves, as described in section 3.1.
+The CLK to Q and RESET_B to Q runs start from the state that clocking leaves, as the probes do
+(section 3.1). One settling transient for each side state resets the flop, clocks Q's start value
+in and moves the inputs to the levels before the edge, and every node of the extracted netlist is
+set to its end voltage by ``.ic``. The passive energy runs start from a ``.ic`` on the slave nodes
+of all three copies, and on the master nodes as well when CLK starts high, because the master is
+then closed. The leakage runs start from an operating point.
 
 3.1 Probes
 ----------
@@ -655,9 +716,9 @@ slews against the kit's own tables. The kit reference adds a load of 0.003 pF, s
 falling, slow corner, 0.952 ns and 4.75 fF) was 5.7 % above the interpolated table, while every
 grid point of that arc agreed.
 
-The run of ``signoff run signoff/kitref.toml`` of 2026-12-20 gave the median errors below, against
-signoff's bound of 10 % for extracted layouts. Its ``logic``, ``liberty`` and ``arcs`` checks passed
-too.
+The run of ``signoff run signoff/kitref.toml`` of 2026-12-21 on the code of commit 22ff8f3 gave
+the median errors below, against signoff's bound of 10 % for extracted layouts. Its ``logic``,
+``liberty`` and ``arcs`` checks passed too.
 
 .. list-table::
    :header-rows: 1
@@ -666,9 +727,9 @@ too.
    * - corner
      - median error (%)
    * - typ_1p20V_25C
-     - 4.17
+     - 4.18
    * - slow_1p08V_125C
-     - 3.51
+     - 3.55
 
 
 6. Cross-checks
@@ -680,7 +741,8 @@ deck written apart from the characteriser (``tests/cases/charz/maj3_cross.sp``),
 0.0234 pF, typical corner.
 
 The three comparisons and the figures of their run on the committed Liberty of 2026-12-20 are
-listed below. Each bound is tight enough to catch a factor of 2 or a swapped edge.
+listed below. The Liberty of commit 22ff8f3 holds the same three entries, and the test passed on
+it. Each bound is tight enough to catch a factor of 2 or a swapped edge.
 
 .. list-table::
    :header-rows: 1
@@ -713,14 +775,14 @@ from 5 ps below to 5 ps above the written value, in a deck written apart from th
 is D rising at 0.51636 ns with CLK at 0.0186 ns, typical corner. The sweep passes where Q's delay
 is at most 1.1 times that with D 2 ns ahead and Q and the three slave nodes are above 90 % of VDD
 2.9 ns after the clock. Its first passing offset must lie within 1 ps of the written value and
-every later offset must pass. On the committed Liberty of 2026-12-20 the written setup was
-281.60 ps and the sweep first passed at 282.0 ps.
+every later offset must pass. In the run of 2026-12-21 on the Liberty of commit 22ff8f3 the
+written setup was 282.08 ps and the sweep first passed at 282.0 ps.
 
 The same file compares the passive energy of CLK at 0.0186 ns, with D low, RESET_B high and Q at 0,
 with a second run at a 1 ps step that integrates the supply charge from 0.1 to 1.2 ns less its
 leakage. The bound is 5 %, and the rising and falling edges differ by 38 %, so a swapped edge
-fails. In the run of 2026-12-20 the Liberty gave 48.73 fJ rising and 67.11 fJ falling, and the
-second run 48.87 fJ and 67.44 fJ.
+fails. In the same run the Liberty gave 48.73 fJ rising and 67.11 fJ falling, and the second run
+48.87 fJ and 67.44 fJ.
 
 
 7. Library cells beside kit composites
@@ -733,11 +795,11 @@ output, by ngspice on the extracted netlists of the cell and of the composite wi
 stimulus. The inputs are driven by ideal sources, so the energy of the input pins is not
 counted.
 
-The run of ``make compare`` of 2026-12-20 on the committed Liberty gave the figures below. The
-composite of je_maj3_1 is sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, that of the je_maji3
-cells sg13g2_o21ai_1, sg13g2_inv_1 and sg13g2_a21oi_1, and that of je_voterr_1 the majority
-composite with two sg13g2_xnor2_1 and a sg13g2_nand2_1 (23.587 um2 and 59.875 um2). Ratios are
-cell over composite.
+The run of ``make compare`` of 2026-12-21 on the Liberty of commit 22ff8f3 gave the figures
+below. The composite of je_maj3_1 is sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, that of
+the je_maji3 cells sg13g2_o21ai_1, sg13g2_inv_1 and sg13g2_a21oi_1, and that of je_voterr_1 the
+majority composite with two sg13g2_xnor2_1 and a sg13g2_nand2_1 (23.587 um2 and 59.875 um2).
+Ratios are cell over composite.
 
 .. list-table::
    :header-rows: 1
@@ -827,7 +889,7 @@ cell over composite.
      - slow
      - 14.515
      - 0.615
-     - 236.6
+     - 236.5
      - 310.3
      - 0.762
      - 11.30
@@ -837,9 +899,9 @@ cell over composite.
      - typ
      - 54.432
      - 0.909
-     - 212.2
+     - 212.0
      - 210.3
-     - 1.009
+     - 1.008
      - 15.42
      - 23.45
      - 0.658
@@ -972,6 +1034,12 @@ typ and 5.13 at slow, where the shorter window failed the warm probes of three p
 searched again. Each of the three ended at most 0.9 ps above its old value, and the Liberty was
 recommitted.
 
+With the reruns of steep edges (section 2) and the settled start of the flop's delay decks
+(section 3), ``times.csv`` of the ``make`` run of 2026-12-21 that ended at 13:47 UTC, on the
+code of commit 22ff8f3 with other work on the machine, gave 18.7 core-minutes for the arc
+decks of the combinational cells and 7.8 for the flop's delay and energy decks, both corners
+together. The twelve settling runs ahead of the flop's delay decks are not counted in it.
+
 
 9. Limits of the method
 =======================
@@ -987,16 +1055,24 @@ The points below were found while the characteriser was built and are not covere
   of the library cells passed, but the same gap gave 5.7 % on sg13g2_a21oi_1 in the kit
   reference, which therefore has a 0.003 pF load added.
 * The energy of a table point is that of its slowest side state, which need not be the state
-  that draws the most. signoff's energy items passed at both corners, with the Liberty sum of
-  rise and fall energy 0.68 to 1.17 times the figure of signoff's own ngspice run
-  (``signoff run signoff/jerkfree.toml`` of 2026-12-20). The lowest is
-  je_voterr_1, ERR from A at typ, 19.03 fJ against 28.13 fJ, where the rising and the falling
-  output of a non-unate arc come from different side states.
-* The CLK to Q and RESET_B to Q delays, their energies and the passive energies of je_dfrtmr_1
-  start from a ``.ic`` on the storage nodes and an operating point, not from the settled state of
-  the probes. The reference delay of a probe, which comes from the settled state, was 302.1 ps
-  for D falling at 0.0186 ns on both pins at typ, against 305.4 ps from the operating point
-  (step 6b runs of 2026-12-21). The delay tables were not compared with the settled start.
+  that draws the most. signoff's energy items of the combinational cells passed at both corners,
+  with the Liberty sum of rise and fall energy 0.67 to 1.13 times the figure of signoff's own
+  ngspice run (``signoff run signoff/jerkfree.toml`` of 2026-12-21 on the Liberty of commit
+  22ff8f3). The lowest is je_voterr_1, ERR from A at typ, 18.98 fJ against 28.13 fJ, where the
+  rising and the falling output of a non-unate arc come from different side states.
+* A table point holds the transition of its slowest side state, not the largest transition of
+  any side state. In the 1 ps runs of ``make bench-step`` of 2026-12-21 the slowest state's
+  transition lay more than 5 % or 2 ps below that of another state at 426 of the 4,032 points of
+  the combinational cells and at 3 of the 112 points of RESET_B to Q, by up to 221 ps (je_voterr_1
+  ERR falling from B at 0.3294 ns and 0.0234 pF, slow). Where two such states are within a
+  fraction of a ps in delay, a small change of the run swaps them, which gives the four misses of
+  section 2.
+* The passive energies and the leakage of je_dfrtmr_1 start from a ``.ic`` on the storage nodes
+  and an operating point, not from the settled state of the probes.
+* The settled start of the CLK to Q and RESET_B to Q decks follows 1.5 ns after the last input
+  change, and signoff's own run of RESET_B to Q follows 3.5 ns after it. At the slow corner, RESET_B
+  falling at 1.263 ns into 1 fF with CLK and D low, the deck gave 601.4 ps and a 70.37 ps
+  transition, and a copy of signoff's run 615.0 ps and 69.93 ps (runs of 2026-12-21).
 * Between its points a constraint table is probed at the centres of the cells and the midpoints
   of their edges only. Other points between them, such as a quarter of a cell, are not probed.
 * The settling run reads the state 1.5 ns after its last input change and 3 ns after its last

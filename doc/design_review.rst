@@ -470,3 +470,27 @@ of the plan of record (fourth turn). Each is listed below with the test or run t
        library before step 9. The goals are rounded up in the locked limits.
      - Step 7b projection, signoff ``goals``.
      - Not built yet. Open as ``open:review:DR-32``.
+
+
+7. Faults found after landing
+=============================
+
+Faults found in the landed library after its review are listed below with the test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - L-1
+     - Light-load transitions missed 5 % or 2 ps by up to 5.4 ps, in 43 of 78 tables.
+     - medium
+     - Edges spanning under five steps rerun at a sixth of their transition. Flop delay decks start
+       settled.
+     - tests/test_charz_transitions.py
+     - In place.

@@ -71,13 +71,16 @@ The characteriser (`jerkfree.charz`) simulates the extracted netlists in ngspice
 cell, corner and arc on a pool of every core, and writes the Liberty files only when every deck
 succeeded. The setup, hold, recovery, removal and pulse-width tables of je_dfrtmr_1 come from probe
 searches that read Q and the slave node of every copy, each probe starting from the state that a
-reset and a clock cycle leave on every node. Each search starts from the value in the committed
+reset and a clock cycle leave on every node. Its CLK to Q and RESET_B to Q tables start from such a
+state too. Each search starts from the value in the committed
 `lib/`, which two probes confirm. The tables start on the kit's constraint index, and the centre of
 every grid cell and the midpoint of every cell edge are probed at the interpolated value plus the
 larger of 5 % and 2 ps. A cell whose midpoint fails is split by one more index point, and a table
 that cannot be made to pass stops the build. Its method, the kit reference, the cross-checks and the
-comparison with the kit composites are in jerkfree characterisation and models. Every Liberty cell
-is `dont_use`, so that a flow instantiates the cells only by name.
+comparison with the kit composites are in jerkfree characterisation and models. `make bench-step`
+compares every delay and transition of the built Liberty with runs at a 1 ps time step, which take
+about four core-hours, so CI does not run it. Every Liberty cell is `dont_use`, so that a flow
+instantiates the cells only by name.
 
 ## 3. Network generator
 
