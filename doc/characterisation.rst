@@ -1051,6 +1051,9 @@ The points below were found while the characteriser was built and are not covere
   0.001 pF with B low and C high, the delay was 160.0 ps from the operating point and 139.5 ps when
   the falling edge came 0.45 ns after the rising one, so the table is the slower of the two there.
   Other points were not compared.
+  je_maji3_bdd_1 leaves inner nodes floating in some input states, so its delay depends on earlier
+  inputs also long after them and can be well below its table. Its tables are not a bound for a
+  least-delay (hold) check.
 * The 7 x 8 grid leaves a factor of 8.5 between its first two loads. signoff's between-points items
   of the library cells passed, but the same gap gave 5.7 % on sg13g2_a21oi_1 in the kit
   reference, which therefore has a 0.003 pF load added.

@@ -475,7 +475,8 @@ of the plan of record (fourth turn). Each is listed below with the test or run t
 7. Faults found after landing
 =============================
 
-Faults found in the landed library after its review are listed below with the test that covers each.
+Faults found in the landed library after its review are listed below with the test or document
+that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -493,4 +494,11 @@ Faults found in the landed library after its review are listed below with the te
      - Edges spanning under five steps rerun at a sixth of their transition. Flop delay decks start
        settled.
      - tests/test_charz_transitions.py
+     - In place.
+   * - L-2
+     - ERR pulses while the inputs change together. je_maji3_bdd_1 runs well under its table after
+       earlier inputs.
+     - medium
+     - The README (section 1) and the characterisation document (section 9) state both limits.
+     - Documents only.
      - In place.

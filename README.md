@@ -32,7 +32,9 @@ its cells fail the kit's DRC on the 3.78 um template. The trial that shows this 
 
 The disagreement flag of je_voterr_1 is held by the testbench `benches/voterr_flag.sp` at both
 corners: ERR must reach 0.9 VDD in the six rows where one input disagrees and stay within 0.1 VDD of
-ground at 000 and 111.
+ground at 000 and 111. ERR is combinational and can pulse high while the inputs change, also
+when all three change together, so it is read on a clock edge and never used as an
+asynchronous set or count.
 
 Each copy of je_dfrtmr_1 is a master-slave flop of 28 transistors with its own clock inverters, and
 the copies share no inner net. D enters each copy through a NAND with RESET_B ahead of the master
