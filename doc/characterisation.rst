@@ -109,9 +109,12 @@ both CLK to Q arcs of je_dfrtmr_1.
 
 ``make bench-step`` (``benchmarks/charz_step.py``) runs every arc of every cell at both corners
 with a 1 ps largest step and compares every delay and transition entry of the built Liberty with
-it, within 5 % or 2 ps. It is not run by CI. Its run of 2026-12-21 at 14:04 UTC on commit
-22ff8f3, on 8 workers, took 41 minutes and 252 core-minutes and gave the figures below. The
-largest error is that of the points within the bound, and the misses are listed after the table.
+it, within 5 % or 2 ps. It and ``tests/test_charz_transitions.py`` share the comparison in
+``jerkfree.charz.finestep``, which ``tests/test_finestep.py`` tests just inside and past the
+bound, on the pick of the largest error in both orders and on missing or garbled Liberty. The
+bench is not run by CI. Its run of 2026-12-21 at 14:04 UTC on commit 22ff8f3, on 8 workers, took
+41 minutes and 252 core-minutes and gave the figures below. The largest error is that of the
+points within the bound, and the misses are listed after the table.
 
 .. list-table::
    :header-rows: 1

@@ -45,14 +45,33 @@ def leakage_points(cell):
 # Decks of every cell and corner
 # -----------------------------------------------------------------------------
 
+def arc_jobs(cell, corner, folder, step=STEP, index=INDEX, names=None):
+    """Jobs of the arc decks of a cell, or of the arcs named."""
+    arcs = [arc for arc in cell.arcs() if names is None or arc.name in names]
+    return [(arc_deck(Path(folder) / arc.name, cell, corner, arc, step, index), arc_points(arc, index),
+             POINT_MEASURES) for arc in arcs]
+
+
+def flop_arc_jobs(flop, corner, folder, step=STEP, index=INDEX, ngspice="ngspice", names=None):
+    """Jobs of the delay decks of a flop, or of the arcs named, one a side state, each after its settling run."""
+    cells = [(row, col) for row in range(len(index.transitions)) for col in range(len(index.loads))]
+    sides = [(arc, side) for arc in flop_arcs(flop) if names is None or arc.name in names
+             for side in range(len(arc.states))]
+    with ThreadPoolExecutor(max_workers=min(len(sides), len(os.sched_getaffinity(0)))) as pool:
+        starts = list(pool.map(lambda pair: arc_start(folder, flop, corner, *pair, ngspice), sides))
+    jobs = []
+    for (arc, side), start in zip(sides, starts):
+        expected = [("point", str(side), str(row), str(col)) for row, col in cells]
+        jobs.append((flop_arc_deck(folder, flop, corner, arc, side, start, step, index), expected, EDGE_MEASURES))
+    return jobs
+
+
 def plan(cells, corners, runs, step=STEP, index=INDEX):
     jobs = []
     for corner in corners:
         for cell in cells:
             folder = Path(runs) / corner.name / cell.name
-            for arc in cell.arcs():
-                jobs.append((arc_deck(folder / arc.name, cell, corner, arc, step, index), arc_points(arc, index),
-                             POINT_MEASURES))
+            jobs += arc_jobs(cell, corner, folder, step, index)
             jobs.append((pins_deck(folder / "pins", cell, corner, step), pin_points(cell), PIN_MEASURES))
             jobs.append((leakage_deck(folder / "leakage", cell, corner), leakage_points(cell), ("current",)))
 
@@ -62,14 +81,7 @@ def plan(cells, corners, runs, step=STEP, index=INDEX):
 
 def plan_flop(flop, corner, runs, step=STEP, index=INDEX, ngspice="ngspice"):
     folder = Path(runs) / corner.name / flop.name
-    cells = [(row, col) for row in range(len(index.transitions)) for col in range(len(index.loads))]
-    sides = [(arc, side) for arc in flop_arcs(flop) for side in range(len(arc.states))]
-    with ThreadPoolExecutor(max_workers=min(len(sides), len(os.sched_getaffinity(0)))) as pool:
-        starts = list(pool.map(lambda pair: arc_start(folder, flop, corner, *pair, ngspice), sides))
-    jobs = []
-    for (arc, side), start in zip(sides, starts):
-        expected = [("point", str(side), str(row), str(col)) for row, col in cells]
-        jobs.append((flop_arc_deck(folder, flop, corner, arc, side, start, step, index), expected, EDGE_MEASURES))
+    jobs = flop_arc_jobs(flop, corner, folder, step, index, ngspice)
     for passive in passives(flop):
         expected = [("point", str(row)) for row in range(len(PASSIVE_TRANSITIONS))]
         jobs.append((passive_deck(folder, flop, corner, passive, step), expected, PASSIVE_MEASURES))
